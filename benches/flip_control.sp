@@ -1,0 +1,180 @@
+flip_control -- triggers, blanking, gate drive and counts into the switch load
+* ==========================================================================
+*  flip_control.sp -- flip control driving the hourglass switch
+* ==========================================================================
+
+* Logic nodes of a few fF hold less charge than the default chgtol, so the
+* step control misses their edges and the Newton loop fails on the next step.
+.option chgtol=1e-15
+
+.param slow=0 tsup=0.5u tramp=2u tbias=7.5u vb=1.25
+.save v(vdda) v(cph) v(cpl) v(flip_up) v(flip_dn) v(xfc.phase) v(xfc.armed)
++     v(sh0) v(sh0b) v(sh1) v(sh1b) v(sl0) v(sl0b) v(sl1) v(sl1b)
+
+* --------------------------------------------------------------------------
+*  Flip control, switch and capacitor bank
+* --------------------------------------------------------------------------
+xfc vdda 0 cph cpl rng ibn flip_up flip_dn range sh0 sh0b sh1 sh1b sl0 sl0b sl1 sl1b
++   flip_control
+xsw vdda 0 in vo vbias cha chb cla clb sh0 sh0b sh1 sh1b sl0 sl0b sl1 sl1b
++   hourglass_switch
+xcb cha chb cla clb in vo 0 capacitor_bank
+
+cup    flip_up 0 20f
+cdown  flip_dn 0 20f
+crange range   0 20f
+
+* --------------------------------------------------------------------------
+*  Supplies, bias and the analog nodes, all ramped together
+* --------------------------------------------------------------------------
+vdda  vdda  0 pwl(0 0 {tsup} 0 {tsup+tramp} {vdd})
+vvb   vbias 0 pwl(0 0 {tsup} 0 {tsup+tramp} {vb})
+vsen  sense 0 pwl(0 0 {tsup} 0 {tsup+tramp} {vb})
+rin   sense in 1k
+csen  in    0 10p
+vvo   vdrv  0 pwl(0 0 {tsup} 0 {tsup+tramp} {vb+0.5})
+rvo   vdrv  vo 100
+iibn  0 ibn pwl(0 0 {tbias} 0 {tbias+10n} 1u)
+
+* --------------------------------------------------------------------------
+*  Comparator outputs and range through 1 kohm, 1 ns edges
+* --------------------------------------------------------------------------
+* Pulses for the fast cases. The slow case swaps them for a 0.25 V/us ramp
+* with a 20 MHz ripple, from 42% to 52% of the supply, across the trip
+* point of the input Schmitt trigger (47%).
+vcph  cph_a 0 pwl(0 0 5u 0 5.001u {vdd*(1-slow)} 5.1u {vdd*(1-slow)} 5.101u 0
++                 10u 0 10.001u {vdd*(1-slow)} 10.1u {vdd*(1-slow)} 10.101u 0
++                 14u 0 14.001u {vdd*(1-slow)} 15.5u {vdd*(1-slow)} 15.501u 0)
+vslow cph_b cph_a pwl(0 0 1u 0 1.001u {0.42*vdd*slow} {1u+0.4*vdd*1u} {0.52*vdd*slow}
++                    {1.001u+0.4*vdd*1u} 0)
+vrip  cph_c cph_b sin(0 {0.05*slow} 20meg 1u)
+rcph  cph_c cph 1k
+vcpl  cpl_a 0 pwl(0 0 6u 0 6.001u {vdd*(1-slow)} 8.5u {vdd*(1-slow)} 8.501u 0
++                 12u 0 12.001u {vdd*(1-slow)} 12.1u {vdd*(1-slow)} 12.101u 0
++                 14u 0 14.001u {vdd*(1-slow)} 15u {vdd*(1-slow)} 15.001u 0)
+rcpl  cpl_a cpl 1k
+vrng  rng_a 0 pwl(0 0 {tsup} 0 {tsup+tramp} {vdd} 11.8u {vdd} 11.801u 0
++                 13.5u 0 13.501u {vdd})
+rrng  rng_a rng 1k
+
+.control
+set wr_singlescale
+
+* --------------------------------------------------------------------------
+*  Fast cases, supply ramp with the bias 5 us late
+* --------------------------------------------------------------------------
+tran 0.1n 16.5u 0 20n uic
+let half = vecmax(v(vdda)) / 2
+set vh = $&half
+
+let n = length(time)
+let tm = time[1,n-1]
+let up_edges = abs((v(flip_up)[1,n-1] gt $vh) - (v(flip_up)[0,n-2] gt $vh))
+let down_edges = abs((v(flip_dn)[1,n-1] gt $vh) - (v(flip_dn)[0,n-2] gt $vh))
+let flip_edges = abs((v(xfc.phase)[1,n-1] gt $vh) - (v(xfc.phase)[0,n-2] gt $vh))
+
+compose case_start values 3u 9.5u 11.9u 13.9u
+compose case_stop  values 9.5u 11.5u 13.4u 16.5u
+let idx = 0
+foreach case powerup single_up single_down both_high
+  let inside = (tm ge case_start[idx]) * (tm lt case_stop[idx])
+  let flips = floor(0.5 + mean(flip_edges * inside) * length(tm))
+  let ups = floor(0.5 + mean(up_edges * inside) * length(tm))
+  let downs = floor(0.5 + mean(down_edges * inside) * length(tm))
+  echo "{$case}_flips = $&flips"
+  echo "{$case}_up = $&ups"
+  echo "{$case}_down = $&downs"
+  let idx = idx + 1
+end
+
+* Bias late, the first flip must wait for the blanking that the bias times
+meas tran t_first_flip when v(xfc.phase)=$vh cross=1 from=3u
+let powerup_wait = (t_first_flip - 7.5u) * 1e9
+echo "powerup_wait_ns = $&powerup_wait"
+
+* Lock-up with both comparators high, then CPH alone
+let both_inside = (tm ge 13.9u) * (tm lt 16.5u)
+let both_flips = floor(0.5 + mean(flip_edges * both_inside) * length(tm))
+let both_ups = floor(0.5 + mean(up_edges * both_inside) * length(tm))
+let both_downs = floor(0.5 + mean(down_edges * both_inside) * length(tm))
+let lockup = (both_flips lt 3) + (both_ups ne both_flips) + (both_downs gt 0) gt 0
+echo "lockup = $&lockup"
+
+* Blanking after the single up trigger, from CPH to the timer rearming
+meas tran blank_start when v(cph)=$vh rise=1 from=9.9u
+meas tran blank_stop  when v(xfc.armed)=$vh rise=1 from=9.9u
+let blank = (blank_stop - blank_start) * 1e9
+echo "blank_ns = $&blank"
+
+* Gate drive, the summed on-state of all phases falls at the first switch edge
+let on_h0 = (v(sh0) + ($vh * 2 - v(sh0b)) - abs(v(sh0) - ($vh * 2 - v(sh0b)))) / 2
+let on_h1 = (v(sh1) + ($vh * 2 - v(sh1b)) - abs(v(sh1) - ($vh * 2 - v(sh1b)))) / 2
+let on_l0 = (v(sl0) + ($vh * 2 - v(sl0b)) - abs(v(sl0) - ($vh * 2 - v(sl0b)))) / 2
+let on_l1 = (v(sl1) + ($vh * 2 - v(sl1b)) - abs(v(sl1) - ($vh * 2 - v(sl1b)))) / 2
+let on_any = on_h0 + on_h1 + on_l0 + on_l1
+
+meas tran in_hi   when v(cph)=$vh rise=1 from=9.9u
+meas tran off_hi  when on_any=$vh fall=1 from=9.9u
+meas tran on_hi   when on_any=$vh rise=1 from=9.9u
+meas tran in_lo   when v(cpl)=$vh rise=1 from=11.9u
+meas tran off_lo  when on_any=$vh fall=1 from=11.9u
+meas tran on_lo   when on_any=$vh rise=1 from=11.9u
+meas tran in_both when v(cph)=$vh rise=1 from=13.9u
+meas tran off_both when on_any=$vh fall=1 from=13.9u
+meas tran on_both when on_any=$vh rise=1 from=13.9u
+let delay = vector(3)
+let delay[0] = off_hi - in_hi
+let delay[1] = off_lo - in_lo
+let delay[2] = off_both - in_both
+let gap = vector(3)
+let gap[0] = on_hi - off_hi
+let gap[1] = on_lo - off_lo
+let gap[2] = on_both - off_both
+let delay_worst = vecmax(delay) * 1e9
+let gap_least = vecmin(gap) * 1e9
+let gap_most = vecmax(gap) * 1e9
+let delay_hi = delay[0] * 1e9
+let delay_lo = delay[1] * 1e9
+echo "delay_hi_ns = $&delay_hi"
+echo "delay_lo_ns = $&delay_lo"
+echo "delay_ns = $&delay_worst"
+echo "gap_ns = $&gap_least"
+echo "gap_max_ns = $&gap_most"
+
+* --------------------------------------------------------------------------
+*  Slow CPH edge with ripple, bias present from the start
+* --------------------------------------------------------------------------
+let slow_stop = 1.5u + 0.8u * half
+set slow_stop = $&slow_stop
+alterparam slow = 1
+alterparam tsup = 0.1u
+alterparam tramp = 0.5u
+alterparam tbias = 0.05u
+reset
+* The Schmitt snap on a slow input converges only with short steps and a
+* tighter charge tolerance.
+option chgtol=1e-16
+tran 0.1n $slow_stop 0 1n uic
+
+let n = length(time)
+let tm = time[1,n-1]
+let up_edges = abs((v(flip_up)[1,n-1] gt $vh) - (v(flip_up)[0,n-2] gt $vh))
+let down_edges = abs((v(flip_dn)[1,n-1] gt $vh) - (v(flip_dn)[0,n-2] gt $vh))
+let flip_edges = abs((v(xfc.phase)[1,n-1] gt $vh) - (v(xfc.phase)[0,n-2] gt $vh))
+meas tran t_slow_flip when v(xfc.phase)=$vh cross=1 from=1u
+let first = (tm ge 1u) * (tm lt t_slow_flip + 400n)
+let whole = tm ge 1u
+let first_flips = floor(0.5 + mean(flip_edges * first) * length(tm))
+let first_ups = floor(0.5 + mean(up_edges * first) * length(tm))
+let whole_flips = floor(0.5 + mean(flip_edges * whole) * length(tm))
+let whole_ups = floor(0.5 + mean(up_edges * whole) * length(tm))
+let whole_downs = floor(0.5 + mean(down_edges * whole) * length(tm))
+let errors = abs(first_flips - 1) + abs(first_ups - 1) + abs(whole_flips - whole_ups) + whole_downs
+meas tran slow_trip find v(cph) at=t_slow_flip
+echo "slow_edge_flips = $&first_flips"
+echo "slow_edge_up = $&first_ups"
+echo "slow_edge_down = $&whole_downs"
+echo "slow_edge_errors = $&errors"
+.endc
+
+.end

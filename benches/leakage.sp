@@ -1,0 +1,68 @@
+* heron-current leakage: low-range integrator slope with no input
+* ==========================================================================
+*  leakage.sp -- zero-input leakage from three start points, low range
+* ==========================================================================
+
+.include ../spice/heron_afe.spice
+.include supplies.inc
+.include fixture.inc
+
+.param rng=0 vstart=1.25 inject=0
+
+* --------------------------------------------------------------------------
+*  Sensor capacitance only, and a known test current
+* --------------------------------------------------------------------------
+* The known current calibrates the slope, so the figure does not lean on
+* the drawn capacitance or on the simulator's charge tolerance.
+vsens    sens_src  0        1.25
+rsens    sens_src  sens     1k
+csensor  in        sens     10p
+iinject  in        sens     {inject}
+
+.include start_state.inc
+
+* The default gmin alone puts picoamperes on IN, so it is lowered too.
+.options method=gear reltol=1e-5 abstol=1e-16 chgtol=1e-20 vntol=1e-9 gmin=1e-15
+
+.save vout in
+.control
+let starts = vector(3)
+let starts[0] = 0.80
+let starts[1] = 1.25
+let starts[2] = 1.70
+let worst = 0
+let calibrated = 1
+let k = 0
+while k lt 3
+  let start = starts[k]
+  alterparam vstart = $&start
+  alterparam inject = 0
+  reset
+  tran 1u 0.7m 0 20u
+  meas tran v_early find v(vout) at=0.2m
+  meas tran v_late find v(vout) at=0.7m
+  let slope_zero = (v_late - v_early) / 0.5m
+  alterparam inject = 2p
+  reset
+  tran 1u 0.7m 0 20u
+  meas tran v_early find v(vout) at=0.2m
+  meas tran v_late find v(vout) at=0.7m
+  let slope_known = (v_late - v_early) / 0.5m
+  let per_amp = (slope_known - slope_zero) / 2p
+  let leak_pa = slope_zero / per_amp * 1e12
+  let farads = 1 / per_amp
+  echo "leak_pa_from_$&k = $&leak_pa"
+  echo "feedback_pf_from_$&k = $&farads"
+  if abs(farads * 1e12 - 1.0) > 0.3
+    let calibrated = 0
+  end
+  if abs(leak_pa) > worst
+    let worst = abs(leak_pa)
+  end
+  let k = k + 1
+end
+if calibrated eq 1
+  echo "ileak_pa = $&worst"
+end
+.endc
+.end

@@ -1,0 +1,47 @@
+* heron-current power: core and gate-level logic at full scale
+* ==========================================================================
+*  power.sp -- supply power of both domains and the reference at 5 uA
+* ==========================================================================
+
+.include ../spice/heron_afe.spice
+.include ../build/logic/heron_logic_gates.spice
+.include supplies.inc
+.include fixture.inc
+.include sensor.inc
+.include start_state.inc
+
+.param iin=5u rng=1 vstart=1.25
+.csparam analog_volts={vdd}
+.csparam logic_volts={vddl}
+.options method=gear reltol=1e-4 klu
+
+* --------------------------------------------------------------------------
+*  Logic as kit cells, 100 ms frames
+* --------------------------------------------------------------------------
+xlogic   clk rst_n flip_up flip_dn range_hi vl vl vl vl vl vl vl vh vl vh vl
++ vh vh vl vl vl vl vh vh word_0 word_1 word_2 word_3 word_4 word_5 word_6
++ word_7 word_8 word_9 word_10 word_11 word_12 word_13 word_14 word_15
++ word_16 word_17 word_18 word_19 word_valid word_range word_settled vddd 0  heron_logic_gates
+vclk     clk_src   0        pulse(0 {vddl} 0 1n 1n 124n 250n)
+rclk     clk_src   clk      50
+vrst     rst_src   0        pwl(0 0 1u 0 1.001u {vddl})
+rrst     rst_src   rst_n    50
+vhigh    vh        0        {vddl}
+vlow     vl        0        0
+
+.save vout flip_up flip_dn i(vdda) i(vddd) i(vref)
+.control
+tran 2n 12u 0 10n
+meas tran analog_amps avg i(vdda) from=2u to=12u
+meas tran logic_amps avg i(vddd) from=2u to=12u
+meas tran reference_amps avg i(vref) from=2u to=12u
+let analog_mw = -analog_amps * analog_volts * 1e3
+let logic_mw = -logic_amps * logic_volts * 1e3
+let reference_mw = -reference_amps * 2.0 * 1e3
+let total = analog_mw + logic_mw + reference_mw
+echo "analog_mw = $&analog_mw"
+echo "logic_mw = $&logic_mw"
+echo "reference_mw = $&reference_mw"
+echo "total_mw = $&total"
+.endc
+.end

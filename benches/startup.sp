@@ -1,0 +1,52 @@
+* heron-current startup: settling after power-up and from extreme states
+* ==========================================================================
+*  startup.sp -- supply ramp with a late bias, and release from either rail
+* ==========================================================================
+
+.include ../spice/heron_afe.spice
+.include supplies.inc
+.include fixture.inc
+.include sensor.inc
+
+.param iin=2u rng=1 vstart=1.25
+.options method=gear reltol=1e-4 klu
+
+* --------------------------------------------------------------------------
+*  Start states
+* --------------------------------------------------------------------------
+* The power-up case starts from dead supplies, so its output starts at zero
+* too. The other two hold VOUT at a rail with the supplies up and then let go.
+.ic v(vout)={vstart} v(in)=1.25
+
+.save flip_up flip_dn vout in
+.control
+set wr_singlescale
+set wr_vecnames
+
+* late bias
+alterparam supply_start = 0
+alterparam supply_ramp = 2u
+alterparam bias_start = 0
+alterparam bias_delay = 7u
+alterparam vstart = 0
+reset
+tran 5n 40u 0 20n
+wrdata flips_late_bias v(flip_up) v(flip_dn)
+
+* output at ground
+alterparam supply_start = 1
+alterparam supply_ramp = 1n
+alterparam bias_start = 2u
+alterparam bias_delay = 0
+alterparam vstart = 0.05
+reset
+tran 5n 30u 0 20n
+wrdata flips_low_rail v(flip_up) v(flip_dn)
+
+* output at the analog supply
+alterparam vstart = 3.2
+reset
+tran 5n 30u 0 20n
+wrdata flips_high_rail v(flip_up) v(flip_dn)
+.endc
+.end

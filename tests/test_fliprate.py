@@ -1,0 +1,220 @@
+# ==========================================================================
+#  test_fliprate.py -- flip extractor and gain fits on known trains
+# ==========================================================================
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "tools"))
+
+import fliprate  # noqa: E402
+import gainfit  # noqa: E402
+
+LEVEL = 1.2
+
+
+# --------------------------------------------------------------------------
+#  Synthetic toggle trains
+# --------------------------------------------------------------------------
+
+def train(path, up_times=(), down_times=(), stop=None, order=("flip_up", "flip_dn"), edge=1e-9):
+    """Write a toggle file whose toggles change at the given times."""
+    events = sorted([(t, "flip_up") for t in up_times] + [(t, "flip_dn") for t in down_times])
+    stop = stop or (events[-1][0] + 1e-6 if events else 1e-6)
+    level = {"flip_up": 0.0, "flip_dn": 0.0}
+    rows = [(0.0, dict(level))]
+    for time, name in events:
+        rows.append((time - edge / 2, dict(level)))
+        level[name] = LEVEL - level[name]
+        rows.append((time + edge / 2, dict(level)))
+    rows.append((stop, dict(level)))
+    with open(path, "w") as handle:
+        handle.write(" time " + " ".join(f"v({name})" for name in order) + "\n")
+        for time, values in rows:
+            handle.write(f" {time:.12e} " + " ".join(f"{values[name]:.6e}" for name in order) + "\n")
+    return path
+
+
+def periodic(start, period, count):
+    return [start + k * period for k in range(count)]
+
+
+# --------------------------------------------------------------------------
+#  Rates
+# --------------------------------------------------------------------------
+
+def test_up_train_rate(tmp_path):
+    path = train(tmp_path / "up.txt", up_times=periodic(3e-6, 10e-6, 5))
+    flips = fliprate.signed_flips(*fliprate.read_toggles(path), 0.6)
+    assert [sign for _, sign in flips] == [1] * 5
+    assert fliprate.rate(flips) == pytest.approx(100e3, rel=1e-4)
+
+
+def test_down_train_is_negative(tmp_path):
+    path = train(tmp_path / "down.txt", down_times=periodic(1e-6, 4e-6, 4))
+    value = fliprate.rate(fliprate.signed_flips(*fliprate.read_toggles(path), 0.6))
+    assert value == pytest.approx(-250e3, rel=1e-4)
+
+
+@pytest.mark.parametrize("wrong", [2.0, 0.5, -1.0])
+def test_wrong_rate_is_caught(tmp_path, wrong):
+    path = train(tmp_path / "up.txt", up_times=periodic(0.5e-6, 2e-6, 6))
+    value = fliprate.rate(fliprate.signed_flips(*fliprate.read_toggles(path), 0.6))
+    assert value != pytest.approx(500e3 * wrong, rel=1e-3)
+    assert value == pytest.approx(500e3, rel=1e-4)
+
+
+def test_swapped_columns_are_read_by_name(tmp_path):
+    path = train(tmp_path / "swapped.txt", up_times=periodic(1e-6, 5e-6, 3), order=("flip_dn", "flip_up"))
+    flips = fliprate.signed_flips(*fliprate.read_toggles(path), 0.6)
+    assert [sign for _, sign in flips] == [1, 1, 1]
+
+
+def test_swapped_edges_change_the_sign(tmp_path):
+    up = train(tmp_path / "up.txt", up_times=periodic(1e-6, 5e-6, 3))
+    down = train(tmp_path / "down.txt", down_times=periodic(1e-6, 5e-6, 3))
+    assert fliprate.rate(fliprate.signed_flips(*fliprate.read_toggles(up), 0.6)) > 0
+    assert fliprate.rate(fliprate.signed_flips(*fliprate.read_toggles(down), 0.6)) < 0
+
+
+def test_mixed_flips_give_the_net_rate(tmp_path):
+    path = train(tmp_path / "mixed.txt", up_times=[1e-6, 3e-6, 7e-6], down_times=[5e-6])
+    flips = fliprate.signed_flips(*fliprate.read_toggles(path), 0.6)
+    assert [sign for _, sign in flips] == [1, 1, -1, 1]
+    assert fliprate.rate(flips) == pytest.approx(1 / 6e-6, rel=1e-6)
+
+
+def test_flip_times_sit_on_the_edges(tmp_path):
+    times = [2e-6, 4.5e-6, 9e-6]
+    path = train(tmp_path / "times.txt", up_times=times)
+    flips = fliprate.signed_flips(*fliprate.read_toggles(path), 0.6)
+    assert [time for time, _ in flips] == pytest.approx(times, abs=1e-12)
+
+
+# --------------------------------------------------------------------------
+#  Settling
+# --------------------------------------------------------------------------
+
+def test_settle_time_after_a_disturbance(tmp_path):
+    times = [1e-6, 1.5e-6, 3e-6] + periodic(9e-6, 5e-6, 5)
+    flips = [(time, +1) for time in times]
+    assert fliprate.settle_time(flips, 0.5e-6) == pytest.approx(8.5e-6)
+
+
+def test_settle_time_waits_for_the_right_sign(tmp_path):
+    flips = [(t, -1) for t in periodic(1e-6, 5e-6, 3)] + [(t, +1) for t in periodic(16e-6, 5e-6, 4)]
+    assert fliprate.settle_time(flips, 0) == pytest.approx(16e-6)
+
+
+def test_settle_time_needs_a_periodic_tail():
+    flips = [(t, +1) for t in (1e-6, 2e-6, 4e-6, 8e-6, 16e-6)]
+    with pytest.raises(fliprate.WaveformError):
+        fliprate.settle_time(flips, 0)
+
+
+def test_settle_command_prints_the_worst(tmp_path, capsys):
+    quick = train(tmp_path / "quick.txt", up_times=periodic(2e-6, 5e-6, 6))
+    slow = train(tmp_path / "slow.txt", up_times=[3e-6, 4e-6] + periodic(12e-6, 5e-6, 5))
+    assert fliprate.main(["--settle", f"{slow}@1e-6", f"{quick}@0"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["settle_us"]) == pytest.approx(11.0, rel=1e-3)
+    assert fliprate.main(["--settle", f"{quick}@0", f"{slow}@1e-6"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["settle_us"]) == pytest.approx(11.0, rel=1e-3)
+
+
+# --------------------------------------------------------------------------
+#  Bad input
+# --------------------------------------------------------------------------
+
+def test_garbled_file_fails():
+    with pytest.raises(fliprate.WaveformError):
+        fliprate.read_toggles(HERE / "cases" / "garbled_toggles.txt")
+
+
+def test_garbled_file_exits_non_zero():
+    done = subprocess.run([sys.executable, str(HERE.parent / "tools" / "fliprate.py"), str(HERE / "cases" / "garbled_toggles.txt")],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "fliprate:" in done.stderr
+    assert "rate_khz" not in done.stdout
+
+
+def test_missing_file_exits_non_zero(tmp_path):
+    done = subprocess.run([sys.executable, str(HERE.parent / "tools" / "fliprate.py"), str(tmp_path / "absent.txt")],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "fliprate:" in done.stderr
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "one.txt"
+    path.write_text(" time v(flip_up)\n 0 0\n 1e-6 1.2\n 2e-6 0\n")
+    with pytest.raises(fliprate.WaveformError):
+        fliprate.read_toggles(path)
+
+
+def test_one_flip_has_no_rate(tmp_path):
+    path = train(tmp_path / "single.txt", up_times=[1e-6])
+    with pytest.raises(fliprate.WaveformError):
+        fliprate.rate(fliprate.signed_flips(*fliprate.read_toggles(path), 0.6))
+
+
+# --------------------------------------------------------------------------
+#  Gain fits
+# --------------------------------------------------------------------------
+
+def test_linear_points_have_no_deviation():
+    currents = [50e-9, 1e-6, 5e-6]
+    rates = [1e11 * i for i in currents]
+    gain = gainfit.gain_through_zero(currents, rates)
+    assert gain == pytest.approx(1e11)
+    assert gainfit.deviation_pct(currents, rates, gain) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_point_is_found_in_either_order(order):
+    currents = [50e-9, 1e-6, 5e-6][::order]
+    rates = [1e11 * i for i in currents]
+    rates[currents.index(5e-6)] *= 0.98
+    gain = gainfit.gain_through_zero(currents, rates)
+    expected = max(abs(f - gain * i) / (gain * i) for i, f in zip(currents, rates)) * 100
+    assert gainfit.deviation_pct(currents, rates, gain) == pytest.approx(expected)
+    assert 0.5 < gainfit.deviation_pct(currents, rates, gain) < 2.0
+
+
+def test_mean_fit_reads_a_smaller_deviation():
+    currents = [50e-9, 0.5e-6, 5e-6]
+    rates = [1e11 * i * (1 - 0.01 * i / 5e-6) for i in currents]
+    least = gainfit.gain_through_zero(currents, rates)
+    mean = gainfit.gain_mean(currents, rates)
+    assert gainfit.deviation_pct(currents, rates, mean) < 0.85 * gainfit.deviation_pct(currents, rates, least)
+
+
+def test_slope_removes_an_offset():
+    currents = [0.5e-6, 2e-6]
+    rates = [1e11 * i + 3e3 for i in currents]
+    assert gainfit.slope(currents, rates) == pytest.approx(1e11)
+
+
+def test_ratio_from_files(tmp_path, capsys):
+    def points(name, current, gain):
+        period = 1 / (current * gain)
+        return f"{current}={train(tmp_path / name, up_times=periodic(1e-6, period, 4))}"
+
+    high = [points("h1.txt", 0.5e-6, 1e11), points("h2.txt", 2e-6, 1e11)]
+    low = [points("l1.txt", 25e-9, 2e12), points("l2.txt", 100e-9, 2e12)]
+    assert gainfit.main(["ratio", *high, "--low", *low]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["gain_ratio"]) == pytest.approx(20.0, rel=1e-3)
+    assert gainfit.main(["ratio", *low, "--low", *high]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["gain_ratio"]) == pytest.approx(0.05, rel=1e-3)
+
+
+def test_gainfit_fails_on_a_garbled_point():
+    assert gainfit.main(["linearity", f"1e-6={HERE / 'cases' / 'garbled_toggles.txt'}", "2e-6=absent.txt"]) == 1
