@@ -13,7 +13,8 @@
 *  Sensor capacitance only, and a known test current
 * --------------------------------------------------------------------------
 * The known current calibrates the slope, so the figure does not lean on
-* the drawn capacitance or on the simulator's charge tolerance.
+* the drawn capacitance or on the simulator's charge tolerance. A run
+* whose calibration is off by more than 30% prints no figure.
 vsens    sens_src  0        1.25
 rsens    sens_src  sens     1k
 csensor  in        sens     10p
@@ -22,7 +23,7 @@ iinject  in        sens     {inject}
 .include start_state.inc
 
 * The default gmin alone puts picoamperes on IN, so it is lowered too.
-.options method=gear reltol=1e-5 abstol=1e-16 chgtol=1e-20 vntol=1e-9 gmin=1e-15
+.options method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-16 vntol=1e-8 gmin=1e-15 klu
 
 .save vout in
 .control
@@ -30,8 +31,14 @@ let starts = vector(3)
 let starts[0] = 0.80
 let starts[1] = 1.25
 let starts[2] = 1.70
+* Results that outlive each run are declared here, in the constant plot.
 let worst = 0
 let calibrated = 1
+let slope_zero = 0
+let slope_known = 0
+let per_amp = 0
+let leak_pa = 0
+let feedback_pf = 0
 let k = 0
 while k lt 3
   let start = starts[k]
@@ -40,20 +47,20 @@ while k lt 3
   reset
   tran 1u 0.7m 0 20u
   meas tran v_early find v(vout) at=0.2m
-  meas tran v_late find v(vout) at=0.7m
-  let slope_zero = (v_late - v_early) / 0.5m
-  alterparam inject = 2p
+  meas tran v_late find v(vout) at=0.69m
+  let slope_zero = (v_late - v_early) / 0.49m
+  alterparam inject = 2e-12
   reset
   tran 1u 0.7m 0 20u
   meas tran v_early find v(vout) at=0.2m
-  meas tran v_late find v(vout) at=0.7m
-  let slope_known = (v_late - v_early) / 0.5m
-  let per_amp = (slope_known - slope_zero) / 2p
+  meas tran v_late find v(vout) at=0.69m
+  let slope_known = (v_late - v_early) / 0.49m
+  let per_amp = (slope_known - slope_zero) / 2e-12
   let leak_pa = slope_zero / per_amp * 1e12
-  let farads = 1 / per_amp
+  let feedback_pf = 1e12 / per_amp
   echo "leak_pa_from_$&k = $&leak_pa"
-  echo "feedback_pf_from_$&k = $&farads"
-  if abs(farads * 1e12 - 1.0) > 0.3
+  echo "feedback_pf_from_$&k = $&feedback_pf"
+  if abs(feedback_pf - 1.0) > 0.3
     let calibrated = 0
   end
   if abs(leak_pa) > worst

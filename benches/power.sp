@@ -24,17 +24,20 @@ xlogic   clk rst_n flip_up flip_dn range_hi vl vl vl vl vl vl vl vh vl vh vl
 + word_16 word_17 word_18 word_19 word_valid word_range word_settled vddd 0  heron_logic_gates
 vclk     clk_src   0        pulse(0 {vddl} 0 1n 1n 124n 250n)
 rclk     clk_src   clk      50
-vrst     rst_src   0        pwl(0 0 1u 0 1.001u {vddl})
+vrst     rst_src   0        pwl(0 0 0.5u 0 0.501u {vddl})
 rrst     rst_src   rst_n    50
 vhigh    vh        0        {vddl}
 vlow     vl        0        0
 
+* The average is taken over one flip period at full scale, 2.1 us, which
+* holds one flip and eight clock cycles, because the logic runs at transistor
+* level and a longer record would take hours.
 .save vout flip_up flip_dn i(vdda) i(vddd) i(vref)
 .control
-tran 2n 12u 0 10n
-meas tran analog_amps avg i(vdda) from=2u to=12u
-meas tran logic_amps avg i(vddd) from=2u to=12u
-meas tran reference_amps avg i(vref) from=2u to=12u
+tran 2n 3.7u 0 10n
+meas tran analog_amps avg i(vdda) from=1.5u to=3.6u
+meas tran logic_amps avg i(vddd) from=1.5u to=3.6u
+meas tran reference_amps avg i(vref) from=1.5u to=3.6u
 let analog_mw = -analog_amps * analog_volts * 1e3
 let logic_mw = -logic_amps * logic_volts * 1e3
 let reference_mw = -reference_amps * 2.0 * 1e3

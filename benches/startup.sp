@@ -16,9 +16,9 @@
 * --------------------------------------------------------------------------
 * The power-up case starts from dead supplies, so its output starts at zero
 * too. The other two hold VOUT at a rail with the supplies up and then let go.
-.ic v(vout)={vstart} v(in)=1.25
+.include start_state.inc
 
-.save flip_up flip_dn vout in
+.save flip_up flip_dn vout in xdut.cha xdut.chb xdut.sh0
 .control
 set wr_singlescale
 set wr_vecnames
@@ -42,11 +42,19 @@ alterparam vstart = 0.05
 reset
 tran 5n 30u 0 20n
 wrdata flips_low_rail v(flip_up) v(flip_dn)
+meas tran low_rail_vc_10ns find v(xdut.cha,xdut.chb) at=10n
+meas tran t_first when v(xdut.sh0)=1.65 cross=1
+let t_before = t_first - 1n
+meas tran low_rail_vc_first_flip find v(xdut.cha,xdut.chb) at=$&t_before
 
 * output at the analog supply
 alterparam vstart = 3.2
 reset
 tran 5n 30u 0 20n
 wrdata flips_high_rail v(flip_up) v(flip_dn)
+meas tran high_rail_vc_10ns find v(xdut.cha,xdut.chb) at=10n
+meas tran t_first when v(xdut.sh0)=1.65 cross=1
+let t_before = t_first - 1n
+meas tran high_rail_vc_first_flip find v(xdut.cha,xdut.chb) at=$&t_before
 .endc
 .end

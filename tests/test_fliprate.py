@@ -127,6 +127,14 @@ def test_settle_command_prints_the_worst(tmp_path, capsys):
     assert float(printed["settle_us"]) == pytest.approx(11.0, rel=1e-3)
 
 
+def test_count_command_gives_the_net_flips(tmp_path, capsys):
+    up = train(tmp_path / "up.txt", up_times=[1e-6])
+    mixed = train(tmp_path / "mixed.txt", up_times=[1e-6], down_times=[2e-6, 3e-6])
+    assert fliprate.main(["--count", "--name", "net", str(up), str(mixed)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed == {"net_flips_1": "1", "net_flips_2": "-1"}
+
+
 # --------------------------------------------------------------------------
 #  Bad input
 # --------------------------------------------------------------------------

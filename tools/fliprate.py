@@ -121,6 +121,7 @@ def main(argv=None):
     parser.add_argument("--name", default="rate", help="figure name printed for each file")
     parser.add_argument("--times", action="store_true", help="also print each flip")
     parser.add_argument("--settle", action="store_true", help="print settle_us, the worst settling time")
+    parser.add_argument("--count", action="store_true", help="print the net signed flips of each file")
     args = parser.parse_args(argv)
 
     try:
@@ -138,6 +139,9 @@ def main(argv=None):
             return 0
         for number, path in enumerate(args.files, start=1):
             flips = signed_flips(*read_toggles(path), args.threshold)
+            if args.count:
+                print(f"{args.name}_flips_{number} = {sum(sign for _, sign in flips)}")
+                continue
             if args.times:
                 for time, sign in flips:
                     print(f"flip {time:.9e} {sign:+d}")

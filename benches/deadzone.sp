@@ -1,0 +1,42 @@
+* heron-current dead zone: low range at plus and minus 5 pA
+* ==========================================================================
+*  deadzone.sp -- one low-range count each way at 5 pA
+* ==========================================================================
+
+.include ../spice/heron_afe.spice
+.include supplies.inc
+.include fixture.inc
+.include start_state.inc
+
+.param rng=0 vstart=1.745 inject=5p
+
+* --------------------------------------------------------------------------
+*  Sensor capacitance and the test current
+* --------------------------------------------------------------------------
+* Each run starts 5 mV inside a threshold, so 5 pA reaches it in about
+* 1 ms on the 1 pF of feedback. A dead zone shows as no flip at all.
+vsens    sens_src  0        1.25
+rsens    sens_src  sens     1k
+csensor  in        sens     10p
+iinject  in        sens     {inject}
+
+.options method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-16 vntol=1e-8 gmin=1e-15 klu
+
+.save flip_up flip_dn vout in
+.control
+set wr_singlescale
+set wr_vecnames
+
+alterparam inject = 5p
+alterparam vstart = 1.745
+reset
+tran 1u 2.5m 0 10u
+wrdata flips_plus v(flip_up) v(flip_dn)
+
+alterparam inject = -5p
+alterparam vstart = 0.755
+reset
+tran 1u 2.5m 0 10u
+wrdata flips_minus v(flip_up) v(flip_dn)
+.endc
+.end
