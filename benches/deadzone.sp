@@ -8,13 +8,14 @@
 .include fixture.inc
 .include start_state.inc
 
-.param rng=0 vstart=1.745 inject=5p
+.param rng=0 vstart=1.25 inject=5p
 
 * --------------------------------------------------------------------------
 *  Sensor capacitance and the test current
 * --------------------------------------------------------------------------
-* Each run starts 5 mV inside a threshold, so 5 pA reaches it in about
-* 1 ms on the 1 pF of feedback. A dead zone shows as no flip at all.
+* Each run starts at the window centre and lasts 120 ms, so 5 pA on the
+* 1 pF of feedback reaches a threshold once, at about 100 ms. A dead zone
+* shows as no flip at all.
 vsens    sens_src  0        1.25
 rsens    sens_src  sens     1k
 csensor  in        sens     10p
@@ -28,15 +29,13 @@ set wr_singlescale
 set wr_vecnames
 
 alterparam inject = 5p
-alterparam vstart = 1.745
 reset
-tran 1u 2.5m 0 10u
+tran 10u 120m 0 20u
 wrdata flips_plus v(flip_up) v(flip_dn)
 
 alterparam inject = -5p
-alterparam vstart = 0.755
 reset
-tran 1u 2.5m 0 10u
+tran 10u 120m 0 20u
 wrdata flips_minus v(flip_up) v(flip_dn)
 .endc
 .end

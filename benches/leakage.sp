@@ -7,7 +7,7 @@
 .include supplies.inc
 .include fixture.inc
 
-.param rng=0 vstart=1.25 inject=0
+.param rng=0 vstart=1.25 inject=0 position=0
 
 * --------------------------------------------------------------------------
 *  Sensor capacitance only, and a known test current
@@ -18,19 +18,25 @@
 vsens    sens_src  0        1.25
 rsens    sens_src  sens     1k
 csensor  in        sens     10p
-iinject  in        sens     {inject}
+* The first 9 us carry a positioning current that ramps VOUT from the
+* window centre to the start point, because the operating point can only
+* be taken at the centre without a swing on release.
+iinject  in        sens     pwl(0 {position} 9u {position} 9.01u {inject})
 
 .include start_state.inc
+.csparam mim_value={mim_scale}
 
 * The default gmin alone puts picoamperes on IN, so it is lowered too.
 .options method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-16 vntol=1e-8 gmin=1e-15 klu
 
 .save vout in
 .control
+* Positioning current for VR- + 50 mV, VB and VR+ - 50 mV, each 0.45 V
+* on the nominal 1 pF of feedback scaled by the corner's MIM.
 let starts = vector(3)
-let starts[0] = 0.80
-let starts[1] = 1.25
-let starts[2] = 1.70
+let starts[0] = -50n * mim_value
+let starts[1] = 0
+let starts[2] = 50n * mim_value
 * Results that outlive each run are declared here, in the constant plot.
 let worst = 0
 let calibrated = 1
@@ -42,7 +48,7 @@ let feedback_pf = 0
 let k = 0
 while k lt 3
   let start = starts[k]
-  alterparam vstart = $&start
+  alterparam position = $&start
   alterparam inject = 0
   reset
   tran 1u 0.7m 0 20u
@@ -59,6 +65,7 @@ while k lt 3
   let leak_pa = slope_zero / per_amp * 1e12
   let feedback_pf = 1e12 / per_amp
   echo "leak_pa_from_$&k = $&leak_pa"
+  echo "start_v_from_$&k = $&v_early"
   echo "feedback_pf_from_$&k = $&feedback_pf"
   if abs(feedback_pf - 1.0) > 0.3
     let calibrated = 0

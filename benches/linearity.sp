@@ -9,11 +9,15 @@
 .include sensor.inc
 .include start_state.inc
 
-.options method=gear reltol=1e-4 klu
+* Small logic nodes in the flip control need a tight charge tolerance, or
+* the step control misses the Schmitt trigger snapping at a slow crossing.
+.options method=gear reltol=1e-4 klu chgtol=1e-15
 
-* The slowest currents would need 100 us to reach the first flip from the
-* window centre, so the integrator starts 50 mV below the upper threshold.
-.param iin=50n rng=1 vstart=1.70
+* The integrator starts at the window centre. A start near a threshold would
+* be quicker, but the operating point holds VOUT while the OTA is open at DC,
+* and away from the centre the first microsecond then swings far enough to
+* flip. The slow currents get a longer maximum step while they ramp.
+.param iin=50n rng=1 vstart=1.25
 
 .save flip_up flip_dn vout in xdut.vb xdut.cph
 .control
@@ -31,10 +35,11 @@ let k = 0
 while k lt 7
   let current = currents[k]
   let periods = 2.2 - (current lt 150n)
-  let stop = 0.6p / current + periods * 10p / current
+  let stop = 5.25p / current + periods * 10p / current
+  let longest = 20n + 80n * (current lt 300n)
   alterparam iin = $&current
   reset
-  tran 5n $&stop 0 20n
+  tran 5n $&stop 0 $&longest
   if k eq 6
     let lag = v(in) - v(xdut.vb)
     meas tran lag_at_flip find lag when v(xdut.cph)=1.65 rise=1

@@ -13,7 +13,14 @@
 .param iin=5u rng=1 vstart=1.25
 .csparam analog_volts={vdd}
 .csparam logic_volts={vddl}
-.options method=gear reltol=1e-4 klu
+* Small logic nodes in the flip control need a tight charge tolerance, or
+* the step control misses the Schmitt trigger snapping at a slow crossing.
+.options method=gear reltol=1e-4 klu chgtol=1e-15
+
+* Some kit cells hold nodes with no DC path once the macro is attached, and
+* the operating point then fails. 1 TOhm from every node to ground draws a
+* few nA in all, far below the microamperes measured here.
+.options rshunt=1e12
 
 * --------------------------------------------------------------------------
 *  Logic as kit cells, 100 ms frames

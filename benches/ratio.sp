@@ -9,8 +9,10 @@
 .include sensor.inc
 .include start_state.inc
 
-.param iin=500n rng=1 vstart=1.70
-.options method=gear reltol=1e-4 klu
+.param iin=500n rng=1 vstart=1.25
+* Small logic nodes in the flip control need a tight charge tolerance, or
+* the step control misses the Schmitt trigger snapping at a slow crossing.
+.options method=gear reltol=1e-4 klu chgtol=1e-15
 
 .save flip_up flip_dn vout in
 .control
@@ -31,11 +33,12 @@ while k lt 4
   let current = currents[k]
   let range = ranges[k]
   let capacitance = 0.5p + 9.5p * range
-  let stop = 0.1 * capacitance / current + 2.2 * capacitance / current
+  let stop = 0.5 * (capacitance + 0.5p) / current + 2.2 * capacitance / current
+  let longest = 20n + 80n * (current lt 300n) * range
   alterparam iin = $&current
   alterparam rng = $&range
   reset
-  tran 5n $&stop 0 20n
+  tran 5n $&stop 0 $&longest
   wrdata flips_$&k v(flip_up) v(flip_dn)
   let k = k + 1
 end

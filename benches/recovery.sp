@@ -3,14 +3,19 @@
 *  recovery.sp -- one high-range flip at 50 nA and 5 uA, both signs
 * ==========================================================================
 
+* Each run starts at the window centre, because the operating point holds
+* VOUT while the OTA is open at DC and a start elsewhere swings on release.
+
 .include ../spice/heron_afe.spice
 .include supplies.inc
 .include fixture.inc
 .include sensor.inc
 .include start_state.inc
 
-.options method=gear reltol=1e-4 klu
-.param iin=50n rng=1 vstart=1.745
+* Small logic nodes in the flip control need a tight charge tolerance, or
+* the step control misses the Schmitt trigger snapping at a slow crossing.
+.options method=gear reltol=1e-4 klu chgtol=1e-15
+.param iin=50n rng=1 vstart=1.25
 
 .save vout in xdut.cph xdut.cpl xdut.xflip.armed
 .control
@@ -20,10 +25,15 @@ let currents[0] = 50n
 let currents[1] = -50n
 let currents[2] = 5u
 let currents[3] = -5u
-let starts[0] = 1.745
-let starts[1] = 0.755
-let starts[2] = 1.70
-let starts[3] = 0.80
+let starts[0] = 1.25
+let starts[1] = 1.25
+let starts[2] = 1.25
+let starts[3] = 1.25
+let stops = vector(4)
+let stops[0] = 112u
+let stops[1] = 112u
+let stops[2] = 3.2u
+let stops[3] = 3.2u
 let worst_margin = 1
 let worst_recovery = 0
 let k = 0
@@ -33,7 +43,9 @@ while k lt 4
   alterparam iin = $&current
   alterparam vstart = $&start
   reset
-  tran 2n 3.5u 0 10n
+  let stop = stops[k]
+  let longest = 10n + 90n * (abs(current) lt 1u)
+  tran 2n $&stop 0 $&longest
 
   * trigger and end of blanking
   let u = v(vout) - v(in)

@@ -9,7 +9,9 @@
 .include sensor.inc
 
 .param iin=2u rng=1 vstart=1.25
-.options method=gear reltol=1e-4 klu
+* Small logic nodes in the flip control need a tight charge tolerance, or
+* the step control misses the Schmitt trigger snapping at a slow crossing.
+.options method=gear reltol=1e-4 klu chgtol=1e-15
 
 * --------------------------------------------------------------------------
 *  Start states
@@ -18,7 +20,7 @@
 * too. The other two hold VOUT at a rail with the supplies up and then let go.
 .include start_state.inc
 
-.save flip_up flip_dn vout in xdut.cha xdut.chb xdut.sh0
+.save flip_up flip_dn vout in xdut.cha xdut.chb xdut.xflip.phase
 .control
 set wr_singlescale
 set wr_vecnames
@@ -42,19 +44,21 @@ alterparam vstart = 0.05
 reset
 tran 5n 30u 0 20n
 wrdata flips_low_rail v(flip_up) v(flip_dn)
-meas tran low_rail_vc_10ns find v(xdut.cha,xdut.chb) at=10n
-meas tran t_first when v(xdut.sh0)=1.65 cross=1
+let across = v(xdut.cha) - v(xdut.chb)
+meas tran low_rail_vc_10ns find across at=10n
+meas tran t_first when v(xdut.xflip.phase)=1.65 cross=1
 let t_before = t_first - 1n
-meas tran low_rail_vc_first_flip find v(xdut.cha,xdut.chb) at=$&t_before
+meas tran low_rail_vc_first_flip find across at=$&t_before
 
 * output at the analog supply
 alterparam vstart = 3.2
 reset
 tran 5n 30u 0 20n
 wrdata flips_high_rail v(flip_up) v(flip_dn)
-meas tran high_rail_vc_10ns find v(xdut.cha,xdut.chb) at=10n
-meas tran t_first when v(xdut.sh0)=1.65 cross=1
+let across = v(xdut.cha) - v(xdut.chb)
+meas tran high_rail_vc_10ns find across at=10n
+meas tran t_first when v(xdut.xflip.phase)=1.65 cross=1
 let t_before = t_first - 1n
-meas tran high_rail_vc_first_flip find v(xdut.cha,xdut.chb) at=$&t_before
+meas tran high_rail_vc_first_flip find across at=$&t_before
 .endc
 .end

@@ -74,7 +74,32 @@ attempts at a row still missed are numbered as attempts.
    deselected plates, the phase and both comparator outputs given initial
    values.
 
-2.4 Simulation time of the converter
+2.4 Clock edges counted twice in co-simulation
+   The first convert run gave words of 5 for an expected 8, with frames of
+   about 13.5 us instead of 20 us. The clock bridge had a band between
+   0.5 V and 0.7 V in which its output was unknown, and Verilog counts both
+   0 to X and X to 1 as rising edges. The bridge now has one threshold at
+   0.6 V.
+
+2.5 Results lost between runs of one deck
+   In the leakage deck a slope computed after the first transient was gone
+   after the second, because ngspice keeps vectors in the plot of the run
+   that made them. Results that outlive a run are now declared before the
+   first run, in the constant plot.
+
+2.6 Swing after a start away from the centre
+   Runs that took the operating point with VOUT held 0.45 V off the centre
+   swung by up to 1.2 V on release and flipped several times, because the
+   OTA is open at DC and its first stage sits at a rail in that operating
+   point. Every converter run now starts at the centre, and the leakage
+   deck ramps VOUT to its start points with a positioning current.
+
+2.7 Time step collapse at slow crossings
+   Runs at 50 nA to 500 nA stopped with a time step too small at a flip,
+   where the Schmitt triggers of the flip control snap. The decks of the
+   converter set chgtol to 1e-15 C.
+
+2.8 Simulation time of the converter
    The first convert run did not finish in 15 minutes. The deck's print step
    of 2 ns also limited the largest time step to 2 ns. A maximum step of
    20 ns and the KLU solver brought a 5 us stretch from 69 s to about 40 s.
@@ -82,3 +107,34 @@ attempts at a row still missed are numbered as attempts.
 
 3. Rows still missed
 ====================
+
+3.1 Linearity, attempt 1 (first-cut comparators)
+   The first-cut comparators take 24 ns (upper) and 35 ns (lower) from the
+   crossing at 0.5 mV/ns, against a loop budget of 8 ns. The overshoot grows
+   with the ramp slope and compresses the rate at full scale. See the
+   linearity row in the pending list for the figure.
+
+3.2 Linearity, attempt 2 (predictive comparators)
+   Both comparators were redesigned with wider, shorter input pairs, a
+   replica-referenced current comparison and a prediction path (a MIM from
+   VOUT into its own diode, whose current is copied into the first-stage
+   load so that the comparator trips early in proportion to the slope). In
+   the comparator bench the slope-dependent delay fell to 2.6 ns (upper)
+   and 3.4 ns (lower) at tt, slow and fast, with offsets within 10 mV at
+   3 sigma. In the assembled converter, ngspice stopped with a time step
+   too small at the second flip at 500 nA, and in one of ten mismatch
+   samples the lower comparator fired on the recovering overshoot, because
+   a fast fall of VOUT leaves about 23 mV of prediction bias against a
+   27.5 mV landing margin. The first-cut comparators were kept.
+
+3.3 Linearity, attempt 3 (predictive comparators, output stage gated)
+   The collapse of attempt 2 came before the flip, at the trip of the upper
+   comparator. Its second output stage was pulled down by a device gated
+   from the bias line, which the comparison node never switched. Both
+   comparators got the weak half of an inverter on that node instead, and
+   the lower one a smaller prediction bias (0.22 uA). The converter then ran
+   three flips at 500 nA and one at 50 nA in raw ngspice at tt, and the
+   comparator bench gave 3.9 ns (upper) and 3.4 ns (lower) of slope-dependent
+   delay at tt, slow and fast. The linearity bench at tt still stopped with
+   a time step too small at 154 us, in the 50 nA run. The first-cut
+   comparators were kept, and the linearity row stays in the pending list.

@@ -1,0 +1,129 @@
+.. ==========================================================================
+..  datasheet.rst -- heron-current two-range current-input ADC
+.. ==========================================================================
+
+==============================================
+heron-current two-range current-input ADC
+==============================================
+
+1. Description
+==============
+
+heron-current converts a sensor current of up to 5 uA into signed words with
+first-order noise shaping. It is an asynchronous hourglass converter on IHP
+SG13G2. A capacitive TIA holds the sensor input IN at VB = 1.25 V. When the
+voltage across the feedback network, VOUT - V(IN), reaches +0.5 V or -0.5 V,
+the hourglass switch reverses the terminals of the flipped capacitor C. The
+output is reflected about the input and keeps ramping the same way. Each flip
+moves one charge packet of about C x 1.0 V, a flip at the upper edge counts
+up and one at the lower edge counts down, and the logic returns the number of
+flips in each frame. The TIA is never reset and there is no feedback DAC.
+
+A fixed capacitor CFIX of 0.5 pF stays between IN and VOUT in both ranges, so
+that the output lands inside the opposite edge after a flip (48 mV inside in
+the high range, at the centre in the low range) and any state outside the
+window decays in a few flips.
+
+2. Ranges
+=========
+
+The range is selected by RNG, as the following table gives.
+
+=====  ===========  ============  ===========  ===============  ================
+RNG    C (flipped)  Gain          Full scale   Full-scale rate  LSB at 100 ms
+=====  ===========  ============  ===========  ===============  ================
+1      10 pF        100 kHz/uA    5 uA         500 kHz          100 pA
+0      0.5 pF       2 MHz/uA      250 nA       500 kHz          5 pA
+=====  ===========  ============  ===========  ===============  ================
+
+The gain ratio, low over high, is stated as 20.0.
+
+3. Ports
+========
+
+The analog macro heron_afe has the following ports.
+
+============  =========  ===================================================
+Port          Direction  Description
+============  =========  ===================================================
+IN            in         Sensor input, held at VB
+VOUT          out        Integrator output, monitor only, at most 1 pF
+VREF          in         2.0 V reference
+IBIAS         in         2 uA bias current sunk by the macro
+RNG           in         3.3 V CMOS, 1 selects the high range
+FLIP_UP       out        1.2 V toggle, one change for each up flip
+FLIP_DN       out        1.2 V toggle, one change for each down flip
+RANGE_HI      out        1.2 V copy of RNG
+VDDA, VSSA    supply     3.0 to 3.6 V analog supply
+VDDD, VSSD    supply     1.08 to 1.32 V logic supply
+============  =========  ===================================================
+
+The logic heron_logic runs on a 4 MHz clock and has the following ports.
+
+==================  =========  =============================================
+Port                Direction  Description
+==================  =========  =============================================
+clk, rst_n          in         4 MHz clock, asynchronous active-low reset
+flip_up, flip_down  in         Toggles from the macro, asynchronous
+range_hi            in         Range from the macro, asynchronous
+frame_cycles[18:0]  in         Frame length in clock cycles, static
+word[19:0]          out        Signed flips in the last frame, modulo 2^20
+word_valid          out        One-cycle strobe at each frame end
+word_range          out        Range at the frame end
+word_settled        out        Low for two frames after reset and after a
+                               range change in this or the previous frame
+==================  =========  =============================================
+
+The toggles are synchronised by two flip-flops and edge-detected. An up and
+a down edge in the same cycle cancel. At reset the edge registers follow the
+synchronised toggles for three cycles before anything is counted, because the
+toggles of the macro have no reset.
+
+4. Characteristics
+==================
+
+CHARACTERISTICS_TABLE
+
+5. Blocks
+=========
+
+The macro contains nine leaf schematics (sch/), as the following table gives,
+with their current at the typical corner.
+
+==================  ==========================================================
+Block               Content
+==================  ==========================================================
+ota                 Two-stage Miller OTA, sg13_hv PMOS input pair of 200 um2 a
+                    device, 10 uA tail and 80 uA second stage, 1.2 pF Miller
+                    capacitor with a 10.4 kOhm nulling resistor
+comparator_hi       NMOS differential-difference preamplifier on (VOUT, VR+)
+                    and (IN, VB), two gain stages, inverters
+comparator_lo       The same with PMOS pairs on (VOUT, VR-) and (IN, VB)
+flip_control        Schmitt triggers on CPH and CPL, one trigger latch for
+                    each direction, phase flip-flop, FLIP_UP and FLIP_DN
+                    toggles, 600 ns blanking timer from 1 uA on a MIM,
+                    non-overlapping drivers for the selected quad
+hourglass_switch    Two quads of T-switches whose middle nodes are tied to VB
+                    while open, IN-side wells on VB
+capacitor_bank      49 units of 0.5 pF cap_cmim in a 7 x 7 common-centroid
+                    grid: 20 high, 1 low, CFIX and 27 dummies
+ladder              Eight 25 kOhm rppd units across VREF, 5 pF on each tap
+bias                Self-biased cascoded mirrors from IBIAS
+down_shifter        sg13_hv inverter on VDDD, then an sg13_lv inverter
+==================  ==========================================================
+
+6. Verification
+===============
+
+Every row is a bench of signoff/heron.toml and is run by ``signoff run`` at
+the typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V,
+70 C) corners, with fixed-seed mismatch where the row asks for it. Every
+figure in this datasheet comes from the schematics with estimated wire loads
+(kit cparasitic), because the core is not drawn yet. Noise is a .noise
+estimate of the integrating phase, since ngspice has no periodic noise
+analysis and its devices are silent in transient.
+
+Rows not yet met and parts not yet built are listed in signoff/pending with
+their reasons. The design failures met so far are in the failure notes of the
+project, and the faults found in the plan with the runs that cover them are
+in its design review.
