@@ -24,7 +24,7 @@ RANGE_hi := 1
 RANGE_lo := 0
 AT_TEMP  := $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all netlist logic sch tran test signoff clean
+.PHONY: all netlist logic sch tran test signoff plots clean
 
 all: netlist logic
 
@@ -78,6 +78,13 @@ test: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# Datasheet plot from the linearity runs of the last signoff run
+LINEARITY_RUNS := $(BUILD)/signoff/heron/spec/linearity
+
+plots:
+	python3 tools/plot_linearity.py doc/linearity.png \
+	  $(foreach corner,tt slow fast,$(corner)=$(LINEARITY_RUNS)/$(corner)/post.log)
 
 clean:
 	rm -rf $(BUILD)

@@ -16,7 +16,8 @@
 * The integrator starts at the window centre. A start near a threshold would
 * be quicker, but the operating point holds VOUT while the OTA is open at DC,
 * and away from the centre the first microsecond then swings far enough to
-* flip. The slow currents get a longer maximum step while they ramp.
+* flip. The slow currents get a longer maximum step while they ramp, and
+* every run has 15 us more for a start-up burst, which the rate skips.
 .param iin=50n rng=1 vstart=1.25
 
 .save flip_up flip_dn vout in xdut.vb xdut.cph
@@ -35,7 +36,7 @@ let k = 0
 while k lt 7
   let current = currents[k]
   let periods = 2.2 - (current lt 150n)
-  let stop = 5.25p / current + periods * 10p / current
+  let stop = 15u + 5.25p / current + periods * 10p / current
   let longest = 20n + 80n * (current lt 300n)
   alterparam iin = $&current
   reset

@@ -10,6 +10,9 @@
 .include start_state.inc
 
 .param iin=500n rng=1 vstart=1.25
+
+* Each run starts at the window centre and has 15 us more than its flips
+* need, for a start-up burst that the rate skips.
 * Small logic nodes in the flip control need a tight charge tolerance, or
 * the step control misses the Schmitt trigger snapping at a slow crossing.
 .options method=gear reltol=1e-4 klu chgtol=1e-15
@@ -33,7 +36,7 @@ while k lt 4
   let current = currents[k]
   let range = ranges[k]
   let capacitance = 0.5p + 9.5p * range
-  let stop = 0.5 * (capacitance + 0.5p) / current + 2.2 * capacitance / current
+  let stop = 15u + 0.5 * (capacitance + 0.5p) / current + 2.2 * capacitance / current
   let longest = 20n + 80n * (current lt 300n) * range
   alterparam iin = $&current
   alterparam rng = $&range

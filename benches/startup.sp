@@ -46,7 +46,7 @@ tran 5n 30u 0 20n
 wrdata flips_low_rail v(flip_up) v(flip_dn)
 let across = v(xdut.cha) - v(xdut.chb)
 meas tran low_rail_vc_10ns find across at=10n
-meas tran t_first when v(xdut.xflip.phase)=1.65 cross=1
+meas tran t_first when v(xdut.xflip.phase)=1.65 cross=1 from=5n
 let t_before = t_first - 1n
 meas tran low_rail_vc_first_flip find across at=$&t_before
 
@@ -57,7 +57,7 @@ tran 5n 30u 0 20n
 wrdata flips_high_rail v(flip_up) v(flip_dn)
 let across = v(xdut.cha) - v(xdut.chb)
 meas tran high_rail_vc_10ns find across at=10n
-meas tran t_first when v(xdut.xflip.phase)=1.65 cross=1
+meas tran t_first when v(xdut.xflip.phase)=1.65 cross=1 from=5n
 let t_before = t_first - 1n
 meas tran high_rail_vc_first_flip find across at=$&t_before
 .endc

@@ -82,7 +82,96 @@ toggles of the macro have no reset.
 4. Characteristics
 ==================
 
-CHARACTERISTICS_TABLE
+The following table gives the characteristics at the typical corner (tt,
+3.3 V, 1.2 V, 27 C), each from a ``signoff sim`` run of the named bench on
+the schematics with estimated wire loads. Limits are the specification's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 18 14 18
+
+   * - Characteristic
+     - Limit
+     - Typical
+     - Bench
+     - Status
+   * - Flip-rate deviation from a least-squares gain through zero,
+       50 nA to 5 uA, high range
+     - at most 1%
+     - 1.72%
+     - linearity
+     - not met
+   * - Deviation from a mean-of-f/I gain (for reference)
+     - none
+     - 1.46%
+     - linearity
+     - printed
+   * - V(IN) - VB at the 5 uA crossing
+     - none
+     - -7.6 mV
+     - linearity
+     - printed
+   * - High-range gain
+     - 100 kHz/uA nominal
+     - 97.4 kHz/uA
+     - ratio
+     - printed
+   * - Gain ratio, low over high, untrimmed
+     - 19.4 to 20.6
+     - 20.12
+     - ratio
+     - met
+   * - OTA input offset, mean and 3 sigma of 30 samples
+     - within 5 mV
+     - -2.48 to +1.88 mV
+     - offset
+     - met
+   * - Zero-input leakage at 70 C, low range, worst of three start points
+     - at most 5 pA
+     - 0.154 pA
+     - leakage
+     - met
+   * - Zero-input leakage at 27 C
+     - at most 0.5 pA (stretch)
+     - 0.038 pA
+     - leakage
+     - met
+   * - Input-referred noise, 1 Hz to 1 kHz, .noise estimate of the
+       integrating phase
+     - at most 1 pA rms
+     - 0.256 pA (high), 0.177 pA (low)
+     - noise
+     - met
+   * - Integrator loop phase margin, worse of range and switch break
+     - at least 60 deg
+     - 76.1 deg (high), 86.8 deg (low)
+     - stability
+     - met
+   * - Words of the whole converter at +4 uA and -4 uA, 20 us frames
+     - at most 1.5 counts
+     - 0 counts
+     - convert
+     - met
+   * - Far-side margin when the blanking ends
+     - at least 10 mV (own row)
+     - 32 mV
+     - recovery
+     - met
+   * - Recovery after a flip to within 2 mV of the new ramp
+     - at most 1 us (own row)
+     - 456 ns
+     - recovery
+     - met
+   * - Counts at +5 pA and -5 pA, low range, 70 C
+     - one each way (own row)
+     - +1 and -1
+     - deadzone
+     - met
+
+Power at full scale, settling after start-up, the slow and fast corners and
+the mismatch samples of the ratio are run by ``signoff run`` in CI. The
+dynamic range and the model agreement wait for the model, which is not built
+yet.
 
 5. Blocks
 =========

@@ -37,7 +37,8 @@ bench or test that covers it.
      - serious
      - T-switches with the middle node tied to VB while open. Leakage taken
        as the largest slope of three start points.
-     - ``leakage`` (three start points) and ``switch`` (open-switch leakage)
+     - ``leakage`` (three start points), ``deadzone`` (one count each way
+       at +5 pA and -5 pA, 70 C) and ``switch`` (open-switch leakage)
    * - R3
      - Both comparators high at start-up with a late bias lock the loop when
        the phase is the XOR of two toggles.
@@ -57,7 +58,9 @@ bench or test that covers it.
        overshoot could fire the far comparator.
      - serious
      - Blanking 450 to 900 ns, OTA slew of 3 V/us and recovery within 1 us.
-     - ``flip_control`` (``blank_ns``) and ``comparator``
+     - ``recovery`` (far-side margin when the blanking ends and recovery
+       time, +-50 nA and +-5 uA, every corner) and ``flip_control``
+       (``blank_ns``)
    * - R6
      - A zero-input current of a few fA gives equal words and an infinite
        dynamic range.
@@ -71,7 +74,8 @@ bench or test that covers it.
      - minor
      - The start-up deck brings the supplies up and then releases the output
        from either rail.
-     - ``startup``
+     - ``startup`` (prints the voltage across C at 10 ns and at the first
+       flip)
    * - R8
      - A mean of f/I reads a smaller deviation than a least-squares gain
        through zero on this compression shape.
@@ -106,7 +110,8 @@ table gives each, with what was done.
      - serious
      - Each comparator output is captured by one regenerative stage in the
        flip control, and the trigger, phase toggle, count toggle and
-       blanking all derive from that one decision.
+       blanking all derive from that one decision. Two trigger latches can
+       still both set if CPL and CPH rise within about 100 ps (listed).
      - ``flip_control`` (``slow_edge_errors``)
    * - S2
      - Comparator offsets of 17 mV let a high-range flip at 50 nA land close

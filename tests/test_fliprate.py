@@ -81,11 +81,23 @@ def test_swapped_edges_change_the_sign(tmp_path):
     assert fliprate.rate(fliprate.signed_flips(*fliprate.read_toggles(down), 0.6)) < 0
 
 
-def test_mixed_flips_give_the_net_rate(tmp_path):
-    path = train(tmp_path / "mixed.txt", up_times=[1e-6, 3e-6, 7e-6], down_times=[5e-6])
+def test_rate_skips_a_start_up_burst(tmp_path):
+    burst = [0.1e-6, 0.7e-6, 1.3e-6]
+    path = train(tmp_path / "burst.txt", up_times=burst + periodic(3e-6, 20e-6, 3), down_times=[2e-6])
     flips = fliprate.signed_flips(*fliprate.read_toggles(path), 0.6)
-    assert [sign for _, sign in flips] == [1, 1, -1, 1]
-    assert fliprate.rate(flips) == pytest.approx(1 / 6e-6, rel=1e-6)
+    assert [sign for _, sign in flips] == [1, 1, 1, -1, 1, 1, 1]
+    assert fliprate.rate(flips) == pytest.approx(50e3, rel=1e-4)
+
+
+def test_rate_needs_a_tail_of_one_sign(tmp_path):
+    path = train(tmp_path / "turn.txt", up_times=[1e-6, 2e-6, 9e-6], down_times=[4e-6])
+    with pytest.raises(fliprate.WaveformError):
+        fliprate.rate(fliprate.signed_flips(*fliprate.read_toggles(path), 0.6))
+
+
+def test_rate_of_one_interval(tmp_path):
+    path = train(tmp_path / "two.txt", down_times=[5e-6, 205e-6])
+    assert fliprate.rate(fliprate.signed_flips(*fliprate.read_toggles(path), 0.6)) == pytest.approx(-5e3, rel=1e-4)
 
 
 def test_flip_times_sit_on_the_edges(tmp_path):

@@ -79,35 +79,47 @@ def signed_flips(times, ups, downs, threshold):
     return sorted(flips)
 
 
-def rate(flips):
-    """Signed flips after the first, over the span from the first to the last."""
+def periodic_start(flips, tolerance=0.02):
+    """Index of the first flip of the periodic tail of the record.
+
+    The tail has one sign throughout and every interval within the
+    tolerance of the last one.
+    """
     if len(flips) < 2:
         raise WaveformError(f"{len(flips)} flips; a rate needs at least two")
-    span = flips[-1][0] - flips[0][0]
-    if span <= 0:
-        raise WaveformError("flips share one time")
-    return sum(sign for _, sign in flips[1:]) / span
-
-
-def settle_time(flips, start, tolerance=0.02, intervals=3):
-    """Time from start to the first flip after which the flips are periodic.
-
-    Periodic means the same sign throughout and every interval within the
-    tolerance of the last one, for at least the given number of intervals.
-    """
-    if len(flips) < intervals + 1:
-        raise WaveformError(f"{len(flips)} flips; settling needs {intervals + 1} or more")
     times = [time for time, _ in flips]
     gaps = [later - earlier for earlier, later in zip(times, times[1:])]
+    if gaps[-1] <= 0:
+        raise WaveformError("flips share one time")
     last_sign, last_gap = flips[-1][1], gaps[-1]
     first = len(gaps)
     for index in range(len(gaps) - 1, -1, -1):
         if flips[index][1] != last_sign or abs(gaps[index] - last_gap) > tolerance * last_gap:
             break
         first = index
-    if len(gaps) - first < intervals:
-        raise WaveformError(f"only {len(gaps) - first} periodic intervals at the end of the record")
-    return max(times[first] - start, 0.0)
+    if first == len(gaps):
+        raise WaveformError("the last two flips differ in sign, so the record has no periodic tail")
+    return first
+
+
+def rate(flips):
+    """Signed flip rate of the periodic tail, which skips a start-up burst."""
+    first = periodic_start(flips)
+    span = flips[-1][0] - flips[first][0]
+    return flips[-1][1] * (len(flips) - 1 - first) / span
+
+
+def settle_time(flips, start, tolerance=0.02, intervals=3):
+    """Time from start to the first flip of the periodic tail.
+
+    The tail must hold at least the given number of intervals.
+    """
+    if len(flips) < intervals + 1:
+        raise WaveformError(f"{len(flips)} flips; settling needs {intervals + 1} or more")
+    first = periodic_start(flips, tolerance)
+    if len(flips) - 1 - first < intervals:
+        raise WaveformError(f"only {len(flips) - 1 - first} periodic intervals at the end of the record")
+    return max(flips[first][0] - start, 0.0)
 
 
 # --------------------------------------------------------------------------

@@ -45,7 +45,34 @@ figure. All figures are from schematics with estimated wire loads, because
 the core is not drawn yet. Rows that are not met, or whose part is not built,
 are listed in signoff/pending with their reason.
 
-RESULTS_TABLE
+The figures below are from `signoff sim signoff/heron.toml BENCH --corner tt`
+runs of this revision on the schematics, unless the row says otherwise. The
+slow and fast corners are run by `signoff run` in CI; their figures are in
+build/signoff/heron/spec/table.md of each run.
+
+| Row | Limit | Figure at tt | Bench | Status |
+|---|---|---|---|---|
+| Flip-rate deviation, 50 nA to 5 uA, high range | at most 1% | 1.72% | linearity | unmet, pending |
+| Gain ratio, low over high | 19.4 to 20.6 | 20.12 | ratio | met at tt |
+| Gain ratio, 10 mismatch samples | 19.4 to 20.6 | run in CI | ratio | see CI |
+| OTA offset, mean and 3 sigma, 30 samples | within 5 mV | -2.48 to +1.88 mV | offset | met at tt |
+| Zero-input leakage at 70 C, low range | at most 5 pA | 0.154 pA | leakage | met at tt |
+| Input-referred noise, 1 Hz to 1 kHz | at most 1 pA rms | 0.256 pA (high), 0.177 pA (low) | noise | met |
+| Dynamic range, model | at least 125 dB | not built | model | pending |
+| Model against transistors | within 2% | not built | model | pending |
+| Power, both domains and reference, 5 uA | at most 0.8 mW | run in CI | power | see CI |
+| Whole converter, +-4 uA, tt | at most 1.5 counts | 0 counts | convert | met |
+| Whole converter, every corner | at most 2 counts | 0 counts at tt | convert | see CI |
+| Loop phase margin, range and break | at least 60 deg | 76.1 deg (high), 86.8 deg (low) | stability | met at tt |
+| Settling after power-up and from either rail | at most 20 us | run in CI | startup | see CI |
+| Logic bench, reset test, flow slack and routing | 0 failures, 0 unknowns, no negative slack | not built | logic, reset, flow | pending |
+| Dynamic range stretch | at least 135 dB | not built | model | stretch |
+| Leakage stretch at 27 C | at most 0.5 pA | 0.038 pA | leakage | met at tt |
+
+The project adds four rows of its own from the design review: the far-side
+margin when the blanking ends (at least 10 mV; 32 mV at tt), the recovery
+after a flip (at most 1 us; 456 ns at tt), and one count each way at +5 pA
+and -5 pA in the low range at 70 C (met at tt, bench deadzone).
 
 ## Set-up
 
