@@ -5,6 +5,8 @@
 
 * Each run starts at the window centre, because the operating point holds
 * VOUT while the OTA is open at DC and a start elsewhere swings on release.
+* At 50 nA the first flip comes after 105 us, or 116 us with the slow
+* corner's larger MIM.
 
 .include ../spice/heron_afe.spice
 .include supplies.inc
@@ -30,8 +32,8 @@ let starts[1] = 1.25
 let starts[2] = 1.25
 let starts[3] = 1.25
 let stops = vector(4)
-let stops[0] = 112u
-let stops[1] = 112u
+let stops[0] = 130u
+let stops[1] = 130u
 let stops[2] = 3.2u
 let stops[3] = 3.2u
 let worst_margin = 1

@@ -83,8 +83,10 @@ toggles of the macro have no reset.
 ==================
 
 The following table gives the characteristics at the typical corner (tt,
-3.3 V, 1.2 V, 27 C), each from a ``signoff sim`` run of the named bench on
-the schematics with estimated wire loads. Limits are the specification's.
+3.3 V, 1.2 V, 27 C), each from the named bench on the schematics with
+estimated wire loads, as run by ``signoff sim`` and by the CI sign-off run
+of this revision. Limits are the specification's. The slow and fast corners
+are in the results table of the README.
 
 .. list-table::
    :header-rows: 1
@@ -98,7 +100,7 @@ the schematics with estimated wire loads. Limits are the specification's.
    * - Flip-rate deviation from a least-squares gain through zero,
        50 nA to 5 uA, high range
      - at most 1%
-     - 1.72%
+     - 1.73%
      - linearity
      - not met
    * - Deviation from a mean-of-f/I gain (for reference)
@@ -152,6 +154,18 @@ the schematics with estimated wire loads. Limits are the specification's.
      - 0 counts
      - convert
      - met
+   * - Power of both domains and the reference at 5 uA, logic as kit
+       cells at transistor level
+     - at most 0.8 mW
+     - 0.478 mW
+     - power
+     - met
+   * - Settling after power-up with the bias 5 us late, and after release
+       from either rail
+     - at most 20 us
+     - 12.6 us
+     - startup
+     - met
    * - Far-side margin when the blanking ends
      - at least 10 mV (own row)
      - 32 mV
@@ -168,10 +182,14 @@ the schematics with estimated wire loads. Limits are the specification's.
      - deadzone
      - met
 
-Power at full scale, settling after start-up, the slow and fast corners and
-the mismatch samples of the ratio are run by ``signoff run`` in CI. The
-dynamic range and the model agreement wait for the model, which is not built
-yet.
+The dynamic range and the model agreement wait for the model, which is not
+built yet.
+
+.. figure:: linearity.png
+
+   Deviation of each linearity point from the gain fitted through zero, at
+   tt, slow and fast (linearity bench of a CI sign-off run). The compression
+   at full scale comes from the comparator delay.
 
 5. Blocks
 =========

@@ -40,39 +40,45 @@ leaf schematics in sch/. The logic `heron_logic` is in rtl/.
 
 ## Results
 
-The table gives every row of the specification with the run that made its
-figure. All figures are from schematics with estimated wire loads, because
-the core is not drawn yet. Rows that are not met, or whose part is not built,
-are listed in signoff/pending with their reason.
+The table gives every row of the specification with the bench that made its
+figure. The figures are from `signoff run signoff/heron.toml` of this
+revision on a clean clone (CI, 2026-12-19), at tt (3.3 V, 27 C), slow (ss,
+3.0 V, 0 C) and fast (ff, 3.6 V, 70 C). All come from the schematics with
+estimated wire loads, because the core is not drawn yet, so no row is signed
+off as extracted. Rows that are not met, or whose part is not built, are
+listed in signoff/pending with their reason.
 
-The figures below are from `signoff sim signoff/heron.toml BENCH --corner tt`
-runs of this revision on the schematics, unless the row says otherwise. The
-slow and fast corners are run by `signoff run` in CI; their figures are in
-build/signoff/heron/spec/table.md of each run.
+| Row | Limit | tt | slow | fast | Bench | Status |
+|---|---|---|---|---|---|---|
+| Flip-rate deviation, 50 nA to 5 uA, high range | at most 1% | 1.73% | 1.44% | 1.91% | linearity | unmet, pending |
+| Gain ratio, low over high | 19.4 to 20.6 | 20.12 | 20.11 | 20.11 | ratio | met |
+| Gain ratio, 10 mismatch samples at tt | 19.4 to 20.6 | 20.10 to 20.14 | | | ratio | met |
+| OTA offset, mean and 3 sigma of 30 samples | within 5 mV | -2.44 to +1.84 mV | | | offset | met |
+| Zero-input leakage at 70 C, low range | at most 5 pA | 0.154 pA | 0.159 pA | 0.138 pA | leakage | met |
+| Input-referred noise, 1 Hz to 1 kHz (.noise estimate) | at most 1 pA rms | 0.256 pA high, 0.177 pA low | | | noise | met |
+| Dynamic range, model | at least 125 dB | not built | | | model | pending |
+| Model against transistors | within 2% | not built | | | model | pending |
+| Power, both domains and reference, 5 uA | at most 0.8 mW | 0.478 mW (analog 0.448, logic 0.009, reference 0.020) | | | power | met |
+| Whole converter at +-4 uA, words against charge | at most 1.5 counts (tt), 2 (all) | 0 counts | 0.27 counts | 0.89 counts | convert | met |
+| Loop phase margin, range and switch break | at least 60 deg | 76.1 deg | 79.2 deg | 72.4 deg | stability | met |
+| Settling after power-up and from either rail | at most 20 us | 12.6 us | 13.1 us | 11.9 us | startup | met |
+| Logic bench, reset test, flow slack and routing | 0 failures, 0 unknowns, no negative slack | not built | | | logic, reset, flow | pending |
+| Dynamic range stretch, model | at least 135 dB | not built | | | model | stretch |
+| Leakage stretch at 27 C | at most 0.5 pA | 0.038 pA | 0.056 pA | 0.028 pA | leakage | met |
 
-| Row | Limit | Figure at tt | Bench | Status |
-|---|---|---|---|---|
-| Flip-rate deviation, 50 nA to 5 uA, high range | at most 1% | 1.72% | linearity | unmet, pending |
-| Gain ratio, low over high | 19.4 to 20.6 | 20.12 | ratio | met at tt |
-| Gain ratio, 10 mismatch samples | 19.4 to 20.6 | run in CI | ratio | see CI |
-| OTA offset, mean and 3 sigma, 30 samples | within 5 mV | -2.48 to +1.88 mV | offset | met at tt |
-| Zero-input leakage at 70 C, low range | at most 5 pA | 0.154 pA | leakage | met at tt |
-| Input-referred noise, 1 Hz to 1 kHz | at most 1 pA rms | 0.256 pA (high), 0.177 pA (low) | noise | met |
-| Dynamic range, model | at least 125 dB | not built | model | pending |
-| Model against transistors | within 2% | not built | model | pending |
-| Power, both domains and reference, 5 uA | at most 0.8 mW | run in CI | power | see CI |
-| Whole converter, +-4 uA, tt | at most 1.5 counts | 0 counts | convert | met |
-| Whole converter, every corner | at most 2 counts | 0 counts at tt | convert | see CI |
-| Loop phase margin, range and break | at least 60 deg | 76.1 deg (high), 86.8 deg (low) | stability | met at tt |
-| Settling after power-up and from either rail | at most 20 us | run in CI | startup | see CI |
-| Logic bench, reset test, flow slack and routing | 0 failures, 0 unknowns, no negative slack | not built | logic, reset, flow | pending |
-| Dynamic range stretch | at least 135 dB | not built | model | stretch |
-| Leakage stretch at 27 C | at most 0.5 pA | 0.038 pA | leakage | met at tt |
+The noise figure of the high range is the worse of the two; the phase margin
+is the worse of the range and the switch break in the high range, which is
+the worse range. The project adds rows of its own from its design review:
+the far-side margin when the blanking ends (at least 10 mV; 32 mV at tt, 34 mV at slow,
+30 mV at fast), the recovery after a flip (at most 1 us; 557 ns worst, at
+fast), and one count each way at +5 pA and -5 pA in the low range at 70 C
+(bench deadzone, +1 and -1 at tt, slow and fast).
 
-The project adds four rows of its own from the design review: the far-side
-margin when the blanking ends (at least 10 mV; 32 mV at tt), the recovery
-after a flip (at most 1 us; 456 ns at tt), and one count each way at +5 pA
-and -5 pA in the low range at 70 C (met at tt, bench deadzone).
+![Flip-rate deviation from the least-squares gain at each corner](doc/linearity.png)
+
+The plot shows the deviation of each linearity point from the gain fitted
+through zero (`make plots` after a sign-off run). The compression at full
+scale comes from the 24 ns and 35 ns comparator delays.
 
 ## Set-up
 
