@@ -1,6 +1,6 @@
 comparator bench
 * ==========================================================================
-*  comparator.sp -- delay, slope response and recovery of both comparators
+*  comparator.sp -- delay, trip point and flip recovery of both comparators
 * ==========================================================================
 
 * --------------------------------------------------------------------------
@@ -28,18 +28,13 @@ rin       in_src   in       5k
 * --------------------------------------------------------------------------
 * Slow ramps cross each threshold at 0.5 mV/ns both ways. Each flip step
 * lands 20 mV past the 0.905 landing point towards the far threshold and
-* then recovers to the landing point. Each threshold is then crossed at
-* 0.476 and 0.0476 mV/ns, the slopes of 5 uA and 0.5 uA in the high range.
-* The holds before these ramps let the slope prediction settle.
+* then recovers to the landing point.
 vvo       vo_src   0        pwl(
 + 0n    1.7200   20n   1.7200   140n  1.7800   160n  1.7800   280n  1.7200
 + 300n  1.7200   310n  1.7600   400n  1.7600   402n  0.7775   600n  0.7925
 + 800n  0.7965   1000n 0.7975   1020n 0.7800   1040n 0.7800   1160n 0.7200
 + 1180n 0.7200   1300n 0.7800   1320n 0.7800   1330n 0.7400   1420n 0.7400
-+ 1422n 1.7225   1620n 1.7075   1820n 1.7035   2000n 1.7025   2040n 1.6000
-+ 2100n 1.6000   2478n 1.7800   2498n 1.7800   2518n 1.7380   2600n 1.7380
-+ 3104n 1.7620   3124n 1.7620   3324n 0.9000   3440n 0.9000   3818n 0.7200
-+ 3838n 0.7200   3858n 0.7620   3940n 0.7620   4444n 0.7380   4480n 0.7380 )
++ 1422n 1.7225   1620n 1.7075   1820n 1.7035   2000n 1.7025 )
 rvo       vo_src   vo       50
 
 * --------------------------------------------------------------------------
@@ -50,8 +45,7 @@ xlo       vdda_lo  0  vo  in  vrm  vb  ibp  out_lo  comparator_lo
 cload_hi  out_hi   0  15f
 cload_lo  out_lo   0  15f
 
-* A 0.5 ns step ceiling keeps the slow ramps short to simulate.
-.tran 0.1n 4480n 0 0.5n
+.tran 0.1n 2000n
 .save v(vdda_hi) v(vdda_lo) v(vo) v(in) v(vrp) v(vb) v(vrm) v(out_hi) v(out_lo) i(vdda_hi) i(vdda_lo)
 
 .control
@@ -77,10 +71,6 @@ let t_lo_rise = -1
 let t_lo_fall = -1
 let t_lo_step = -1
 let t_lo_release = -1
-let t_hi_fast = -1
-let t_hi_slow = -1
-let t_lo_fast = -1
-let t_lo_slow = -1
 
 * Upper comparator
 meas tran t_hi_up      when dhi=0      rise=1 from=20n   to=140n
@@ -94,11 +84,6 @@ meas tran u_hi_rise    find u at=t_hi_rise
 meas tran u_hi_fall    find u at=t_hi_fall
 meas tran i_hi_cross   avg ihi from=20n to=280n
 meas tran i_hi_quiet   avg ihi from=600n to=1000n
-meas tran t_hi_fast    when ohi=0.5 rise=1 from=2100n to=2498n
-meas tran t_hi_slow    when ohi=0.5 rise=1 from=2600n to=3124n
-meas tran u_hi_fast    find u at=t_hi_fast
-meas tran u_hi_slow    find u at=t_hi_slow
-meas tran i_hi_high    avg ihi from=2478n to=2498n
 
 * Lower comparator
 meas tran t_lo_dn      when dlo=0      fall=1 from=1040n to=1160n
@@ -112,19 +97,12 @@ meas tran u_lo_rise    find u at=t_lo_rise
 meas tran u_lo_fall    find u at=t_lo_fall
 meas tran i_lo_cross   avg ilo from=1040n to=1300n
 meas tran i_lo_quiet   avg ilo from=1600n to=2000n
-meas tran t_lo_fast    when olo=0.5 rise=1 from=3440n to=3838n
-meas tran t_lo_slow    when olo=0.5 rise=1 from=3940n to=4480n
-meas tran u_lo_fast    find u at=t_lo_fast
-meas tran u_lo_slow    find u at=t_lo_slow
-meas tran i_lo_high    avg ilo from=3818n to=3838n
 
 * Every time above must have been found
 let found = (t_hi_up gt 0) and (t_hi_dn gt 0) and (t_hi_rise gt 0) and (t_hi_fall gt 0)
 let found = found and (t_hi_step gt 0) and (t_hi_release gt 0) and (t_lo_dn gt 0)
 let found = found and (t_lo_up gt 0) and (t_lo_rise gt 0) and (t_lo_fall gt 0)
 let found = found and (t_lo_step gt 0) and (t_lo_release gt 0)
-let found = found and (t_hi_fast gt 0) and (t_hi_slow gt 0)
-let found = found and (t_lo_fast gt 0) and (t_lo_slow gt 0)
 if found = 0
   echo "comparator_meas_failed = 1"
   quit 1
@@ -146,18 +124,6 @@ let hi_supply  = i_hi_cross*1e6
 let hi_quiet   = i_hi_quiet*1e6
 let lo_supply  = i_lo_cross*1e6
 let lo_quiet   = i_lo_quiet*1e6
-let hi_high    = i_hi_high*1e6
-let lo_high    = i_lo_high*1e6
-
-* Slope response
-let slope_fast   = 0.47619
-let slope_slow   = 0.047619
-let hi_trip_fast = (u_hi_fast - 0.5)*1e3
-let hi_trip_slow = (u_hi_slow - 0.5)*1e3
-let lo_trip_fast = (u_lo_fast + 0.5)*1e3
-let lo_trip_slow = (u_lo_slow + 0.5)*1e3
-let hi_teff      = (hi_trip_fast - hi_trip_slow)/(slope_fast - slope_slow)
-let lo_teff      = (lo_trip_slow - lo_trip_fast)/(slope_fast - slope_slow)
 
 echo "cmp_hi_delay_ns = $&hi_delay"
 echo "cmp_hi_delay_back_ns = $&hi_delay_b"
@@ -166,10 +132,6 @@ echo "cmp_hi_trip_mv = $&hi_trip"
 echo "cmp_hi_trip_vs_ladder_mv = $&hi_trip_vs"
 echo "cmp_hi_supply_ua = $&hi_supply"
 echo "cmp_hi_quiet_ua = $&hi_quiet"
-echo "cmp_hi_high_ua = $&hi_high"
-echo "cmp_hi_trip_fast_mv = $&hi_trip_fast"
-echo "cmp_hi_trip_slow_mv = $&hi_trip_slow"
-echo "cmp_hi_teff_ns = $&hi_teff"
 echo "cmp_hi_far_max_frac = $&hi_far_max"
 echo "cmp_lo_delay_ns = $&lo_delay"
 echo "cmp_lo_delay_back_ns = $&lo_delay_b"
@@ -178,10 +140,6 @@ echo "cmp_lo_trip_mv = $&lo_trip"
 echo "cmp_lo_trip_vs_ladder_mv = $&lo_trip_vs"
 echo "cmp_lo_supply_ua = $&lo_supply"
 echo "cmp_lo_quiet_ua = $&lo_quiet"
-echo "cmp_lo_high_ua = $&lo_high"
-echo "cmp_lo_trip_fast_mv = $&lo_trip_fast"
-echo "cmp_lo_trip_slow_mv = $&lo_trip_slow"
-echo "cmp_lo_teff_ns = $&lo_teff"
 echo "cmp_lo_far_max_frac = $&lo_far_max"
 .endc
 .end

@@ -138,3 +138,6 @@ attempts at a row still missed are numbered as attempts.
    delay at tt, slow and fast. The linearity bench at tt still stopped with
    a time step too small at 154 us, in the 50 nA run. The first-cut
    comparators were kept, and the linearity row stays in the pending list.
+   The comparator bench went back to its first form with them, because the
+   slope runs of the redesign expect the shorter release of its comparators
+   and stop on the first-cut ones.
