@@ -3,10 +3,11 @@
 *  recovery.sp -- one high-range flip at 50 nA and 5 uA, both signs
 * ==========================================================================
 
-* Each run starts at the window centre, because the operating point holds
-* VOUT while the OTA is open at DC and a start elsewhere swings on release.
-* At 50 nA the first flip comes after 105 us, or 116 us with the slow
-* corner's larger MIM.
+* Each run takes its operating point at the window centre, because the OTA
+* is open at DC and a start elsewhere swings on release. A positioning
+* current then carries the 50 nA runs to about 30 mV inside the threshold
+* in the first microsecond, so the flip comes after about 6 us instead of
+* 105 us. The 5 uA runs ramp from the centre.
 
 .include ../spice/heron_afe.spice
 .include supplies.inc
@@ -18,52 +19,72 @@
 * the step control misses the Schmitt trigger snapping at a slow crossing.
 .options method=gear reltol=1e-4 klu chgtol=1e-15
 .param iin=50n rng=1 vstart=1.25
+.csparam mim_value={mim_scale}
 
-.save vout in xdut.cph xdut.cpl xdut.xflip.armed
+.save vout in xdut.cph xdut.cpl xdut.xflip.armed xdut.vrp xdut.vrm xdut.vb
 .control
 let currents = vector(4)
-let starts = vector(4)
 let currents[0] = 50n
 let currents[1] = -50n
 let currents[2] = 5u
 let currents[3] = -5u
-let starts[0] = 1.25
-let starts[1] = 1.25
-let starts[2] = 1.25
-let starts[3] = 1.25
 let stops = vector(4)
-let stops[0] = 130u
-let stops[1] = 130u
+let stops[0] = 11u
+let stops[1] = 11u
 let stops[2] = 3.2u
 let stops[3] = 3.2u
+
+* Results that outlive each run, in the constant plot
 let worst_margin = 1
 let worst_recovery = 0
+let complete = 1
 let k = 0
 while k lt 4
   let current = currents[k]
-  let start = starts[k]
+  let slow_ramp = abs(current) lt 1u
+  let push = slow_ramp * (current / abs(current) * 0.465 * 10.5p * mim_value / 1u)
+  let hold = 1n + slow_ramp * (1u - 1n)
+  let quiet = 3u * slow_ramp
   alterparam iin = $&current
-  alterparam vstart = $&start
+  alterparam ipos = $&push
+  alterparam tpos = $&hold
   reset
   let stop = stops[k]
-  let longest = 10n + 90n * (abs(current) lt 1u)
+  let longest = 10n + 90n * slow_ramp
   tran 2n $&stop 0 $&longest
 
   * trigger and end of blanking
   let u = v(vout) - v(in)
+  let t_trigger = -1
+  let t_armed = -1
   if current > 0
     meas tran t_trigger when v(xdut.cph)=1.65 rise=1
-    let edge = -0.5
+    let far = v(xdut.vrm) - v(xdut.vb)
     let side = 1
   else
     meas tran t_trigger when v(xdut.cpl)=1.65 rise=1
-    let edge = 0.5
+    let far = v(xdut.vrp) - v(xdut.vb)
     let side = -1
   end
   meas tran t_armed when v(xdut.xflip.armed)=1.65 rise=1 from=$&t_trigger
+  if t_trigger < quiet | t_armed < t_trigger
+    echo "recovery: run $&k has no flip after the positioning current"
+    let complete = 0
+  end
   meas tran u_armed find u at=$&t_armed
-  let margin_mv = side * (u_armed - edge) * 1000
+  meas tran far_armed find far at=$&t_armed
+  let margin_mv = side * (u_armed - far_armed) * 1000
   let blank_ns = (t_armed - t_trigger) * 1e9
+
+  * VB kick during the blanking
+  let t_before = t_trigger - 5n
+  meas tran vb_before find v(xdut.vb) at=$&t_before
+  meas tran vb_high max v(xdut.vb) from=$&t_trigger to=$&t_armed
+  meas tran vb_low min v(xdut.vb) from=$&t_trigger to=$&t_armed
+  let kick_mv = (vb_high - vb_before) * 1000
+  if vb_before - vb_low > vb_high - vb_before
+    let kick_mv = (vb_low - vb_before) * 1000
+  end
 
   * settling onto the new ramp
   let t_fit1 = t_trigger + 1.2u
@@ -76,6 +97,7 @@ while k lt 4
 
   echo "far_margin_mv_$&k = $&margin_mv"
   echo "blanking_ns_$&k = $&blank_ns"
+  echo "vb_kick_mv_$&k = $&kick_mv"
   echo "recovery_ns_$&k = $&recovery_ns"
   if margin_mv < worst_margin * 1000
     let worst_margin = margin_mv / 1000
@@ -85,8 +107,12 @@ while k lt 4
   end
   let k = k + 1
 end
-let far_margin = worst_margin * 1000
-echo "far_margin_mv = $&far_margin"
-echo "recovery_ns = $&worst_recovery"
+
+* A run without its flip leaves the worst figures unprinted.
+if complete eq 1
+  let far_margin = worst_margin * 1000
+  echo "far_margin_mv = $&far_margin"
+  echo "recovery_ns = $&worst_recovery"
+end
 .endc
 .end

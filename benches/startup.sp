@@ -8,6 +8,8 @@
 .include fixture.inc
 .include sensor.inc
 
+* The post step holds the settled rate to 2 uA over 10 pF x 1 V, scaled by
+* the corner's MIM, so iin and rng change only together with it.
 .param iin=2u rng=1 vstart=1.25
 * Small logic nodes in the flip control need a tight charge tolerance, or
 * the step control misses the Schmitt trigger snapping at a slow crossing.

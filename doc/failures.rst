@@ -25,7 +25,13 @@ attempts at a row still missed are numbered as attempts.
 
 1.3 VB kick at a flip
    With 2 pF on the ladder taps, VB dipped about 100 mV at a flip and took
-   410 ns to recover. 5 pF on each tap holds it to 2.6 mV and 300 ns.
+   410 ns to recover. With 5 pF on each tap the kick is +29 mV after an up
+   flip and -54 mV after a down flip at tt, and +34.5 mV and -63 mV at fast
+   (``recovery``, peak between the trigger and the end of the blanking). An
+   earlier entry gave 2.6 mV here, which is the OTA overshoot of 1.1 and not
+   the kick. VB is back within 1.6 mV of its tap voltage when the blanking
+   ends, so the far-side margin is now taken against the ladder taps at that
+   instant (31.7 mV at tt, 34.2 mV at slow, 30.1 mV at fast).
 
 1.4 First comparators
    A single pair stage with small active loads gave 27 ns (upper) and 18 ns
@@ -91,8 +97,9 @@ attempts at a row still missed are numbered as attempts.
    Runs that took the operating point with VOUT held 0.45 V off the centre
    swung by up to 1.2 V on release and flipped several times, because the
    OTA is open at DC and its first stage sits at a rail in that operating
-   point. Every converter run now starts at the centre, and the leakage
-   deck ramps VOUT to its start points with a positioning current.
+   point. Every converter run now starts at the centre, and the leakage,
+   linearity and ratio decks ramp VOUT towards a threshold with a
+   positioning current before the measured current is applied.
 
 2.7 Time step collapse at slow crossings
    Runs at 50 nA to 500 nA stopped with a time step too small at a flip,
@@ -104,6 +111,47 @@ attempts at a row still missed are numbered as attempts.
    of 2 ns also limited the largest time step to 2 ns. A maximum step of
    20 ns and the KLU solver brought a 5 us stretch from 69 s to about 40 s.
    Each flip still costs about 800 time steps.
+
+2.9 Clock edges into a picosecond time constant
+   In a 9 us converter run at 4 uA (tt), 1,910 of 5,317 time steps fell
+   within 6 ns of a clock edge. The bench clock drove 20 fF through 50 Ohm,
+   a 1 ps time constant at every edge, although it only feeds the bridge
+   into the co-simulated logic. Without the capacitor the same run took
+   4,265 steps with the same flip times. The clock and reset of the convert
+   and over-range decks now drive the bridge alone.
+
+2.10 Digital clock source in co-simulation
+   A 4 MHz d_osc clock into the co-simulated logic saved the edges' steps
+   altogether, but Icarus stopped with a time reversal twice in an 84 us run,
+   because the clock events ran ahead of an analog step that was then
+   rejected, and the Icarus shim cannot step back. The clock stays an analog
+   source through the bridge.
+
+2.11 Least time step tied to the maximum step
+   The dead-zone deck with a 1 ms maximum step stopped at its flip after
+   106 ms with a time step too small at 1.25e-15 s. ngspice sets its least
+   step from the maximum step, and a flip needs steps of femtoseconds. The
+   dead-zone deck now limits the step to 100 us, and the linearity and ratio
+   decks to a hundredth of a period and at most 200 ns, which brought the
+   dead-zone run from 7 to 2.6 minutes.
+
+2.12 Co-simulation restarted within one deck
+   A second transient after reset and alterparam left the d_cosim instance
+   with no inputs or outputs, and every word measure of that run failed. Each
+   over-range case is therefore a run of its own, selected by a parameter.
+
+2.13 Start-up figure accepted any periodic train
+   The settling extractor took the first flip of any periodic tail as
+   settled, so a comparator stuck high, firing at each end of the blanking
+   at about 1.7 MHz, read as settled within 1 us. The settled tail must now
+   run at iin / (C x mim_scale x 1 V) within 5% with the right sign. The
+   start-up tails run 2.1% to 2.8% below that rate at tt, slow and fast.
+
+2.14 Length of the 50 nA recovery runs
+   A recovery run at 50 nA from the window centre needed 130 us of
+   simulation. A 1 us positioning current now brings the ramp to about
+   30 mV before the threshold, and the flip comes at 6 to 7 us with the
+   same far-side margin within 0.01 mV.
 
 3. Rows still missed
 ====================

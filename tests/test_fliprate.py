@@ -139,6 +139,84 @@ def test_settle_command_prints_the_worst(tmp_path, capsys):
     assert float(printed["settle_us"]) == pytest.approx(11.0, rel=1e-3)
 
 
+# --------------------------------------------------------------------------
+#  Settled rate against the packet
+# --------------------------------------------------------------------------
+# 2 uA into 10 pF with a 1 V window flips at 200 kHz. A comparator stuck
+# high fires again at each end of the blanking, about 1.7 MHz.
+
+def test_packet_rate_of_the_high_range():
+    assert fliprate.packet_rate(2e-6, 10e-12) == pytest.approx(200e3)
+    assert fliprate.packet_rate(-2e-6, 10e-12, scale=1.1) == pytest.approx(-181.818e3, rel=1e-4)
+    assert fliprate.packet_rate(250e-9, 0.5e-12, window=0.5) == pytest.approx(1e6)
+
+
+def test_settled_rate_at_the_packet_passes():
+    flips = [(t, +1) for t in [1e-6, 1.6e-6] + periodic(4e-6, 5e-6, 5)]
+    assert fliprate.settle_time(flips, 0, expected=200e3) == pytest.approx(4e-6)
+
+
+def test_stuck_comparator_train_fails(tmp_path):
+    path = train(tmp_path / "stuck.txt", up_times=periodic(1e-6, 0.6e-6, 48), stop=30e-6)
+    flips = fliprate.signed_flips(*fliprate.read_toggles(path), 0.6)
+    assert fliprate.settle_time(flips, 0) == pytest.approx(1e-6)
+    with pytest.raises(fliprate.WaveformError):
+        fliprate.settle_time(flips, 0, expected=fliprate.packet_rate(2e-6, 10e-12))
+
+
+def test_stuck_comparator_train_fails_the_command(tmp_path, capsys):
+    stuck = train(tmp_path / "stuck.txt", up_times=periodic(1e-6, 0.6e-6, 48), stop=30e-6)
+    good = train(tmp_path / "good.txt", up_times=periodic(2e-6, 5e-6, 6))
+    common = ["--settle", "--current", "2e-6", "--capacitance", "10e-12"]
+    assert fliprate.main(common + [f"{good}@0", f"{stuck}@0"]) == 1
+    assert fliprate.main(common + [f"{stuck}@0", f"{good}@0"]) == 1
+    captured = capsys.readouterr()
+    assert "settle_us =" not in captured.out
+    assert "1667 kHz" in captured.err
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5, 1.08, 0.92])
+def test_settled_rate_off_by_a_factor_fails(factor):
+    flips = [(t, +1) for t in periodic(2e-6, 5e-6 / factor, 6)]
+    with pytest.raises(fliprate.WaveformError):
+        fliprate.settle_time(flips, 0, expected=200e3)
+
+
+def test_settled_rate_of_the_wrong_sign_fails():
+    flips = [(t, -1) for t in periodic(2e-6, 5e-6, 6)]
+    with pytest.raises(fliprate.WaveformError):
+        fliprate.settle_time(flips, 0, expected=200e3)
+    assert fliprate.settle_time(flips, 0, expected=-200e3) == pytest.approx(2e-6)
+
+
+def test_settled_rate_follows_the_mim_scale(tmp_path, capsys):
+    path = train(tmp_path / "slow.txt", up_times=periodic(2e-6, 5.5e-6, 6))
+    common = ["--settle", "--current", "2e-6", "--capacitance", "10e-12", f"{path}@1e-6"]
+    assert fliprate.main(common + ["--scale", "1.1"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["settle_us"]) == pytest.approx(1.0, rel=1e-3)
+    assert fliprate.main(common + ["--scale", "1.0"]) == 1
+
+
+def test_current_needs_a_capacitance(tmp_path):
+    path = train(tmp_path / "up.txt", up_times=periodic(2e-6, 5e-6, 6))
+    with pytest.raises(SystemExit):
+        fliprate.main(["--settle", "--current", "2e-6", f"{path}@0"])
+
+
+def test_tally_counts_each_direction(tmp_path, capsys):
+    up = train(tmp_path / "up.txt", up_times=[1e-6])
+    mixed = train(tmp_path / "mixed.txt", up_times=[1e-6, 4e-6], down_times=[2e-6, 3e-6, 5e-6])
+    assert fliprate.main(["--tally", "--name", "margin", str(up), str(mixed)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed == {"margin_up_1": "1", "margin_down_1": "0", "margin_up_2": "2", "margin_down_2": "3"}
+
+
+def test_tally_fails_on_a_garbled_file(capsys):
+    assert fliprate.main(["--tally", str(HERE / "cases" / "garbled_toggles.txt")]) == 1
+    assert "_up_" not in capsys.readouterr().out
+
+
 def test_count_command_gives_the_net_flips(tmp_path, capsys):
     up = train(tmp_path / "up.txt", up_times=[1e-6])
     mixed = train(tmp_path / "mixed.txt", up_times=[1e-6], down_times=[2e-6, 3e-6])

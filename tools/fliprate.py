@@ -109,17 +109,31 @@ def rate(flips):
     return flips[-1][1] * (len(flips) - 1 - first) / span
 
 
-def settle_time(flips, start, tolerance=0.02, intervals=3):
+def settle_time(flips, start, tolerance=0.02, intervals=3, expected=None, rate_tolerance=0.05):
     """Time from start to the first flip of the periodic tail.
 
-    The tail must hold at least the given number of intervals.
+    The tail must hold at least the given number of intervals. With an
+    expected signed rate, the tail must also run at that rate within the
+    rate tolerance.
     """
     if len(flips) < intervals + 1:
         raise WaveformError(f"{len(flips)} flips; settling needs {intervals + 1} or more")
     first = periodic_start(flips, tolerance)
     if len(flips) - 1 - first < intervals:
         raise WaveformError(f"only {len(flips) - 1 - first} periodic intervals at the end of the record")
+    if expected is not None:
+        settled = flips[-1][1] * (len(flips) - 1 - first) / (flips[-1][0] - flips[first][0])
+        if abs(settled - expected) > rate_tolerance * abs(expected):
+            raise WaveformError(f"the periodic tail runs at {settled / 1e3:.4g} kHz, "
+                                f"not within {rate_tolerance:.0%} of {expected / 1e3:.4g} kHz")
     return max(flips[first][0] - start, 0.0)
+
+
+def packet_rate(current, capacitance, scale=1.0, window=1.0):
+    """Signed flip rate that a current gives with one packet C x window."""
+    if not capacitance > 0 or not scale > 0 or not window > 0:
+        raise WaveformError("capacitance, scale and window must be positive")
+    return current / (capacitance * scale * window)
 
 
 # --------------------------------------------------------------------------
@@ -134,17 +148,34 @@ def main(argv=None):
     parser.add_argument("--times", action="store_true", help="also print each flip")
     parser.add_argument("--settle", action="store_true", help="print settle_us, the worst settling time")
     parser.add_argument("--count", action="store_true", help="print the net signed flips of each file")
+    parser.add_argument("--tally", action="store_true", help="print the flips up and the flips down of each file")
+    parser.add_argument("--current", type=float, help="with --settle, input current in A")
+    parser.add_argument("--capacitance", type=float, help="with --settle, flipped capacitance in F")
+    parser.add_argument("--scale", type=float, default=1.0, help="MIM scale of the corner")
+    parser.add_argument("--window", type=float, default=1.0, help="VR+ - VR- in V")
+    parser.add_argument("--rate-tolerance", type=float, default=0.05, help="settled rate tolerance, relative")
     args = parser.parse_args(argv)
+    if (args.current is None) != (args.capacitance is None):
+        parser.error("--current and --capacitance go together")
+    if not args.rate_tolerance > 0:
+        parser.error("--rate-tolerance must be positive")
 
     try:
         if args.settle:
+            expected = None
+            if args.current is not None:
+                expected = packet_rate(args.current, args.capacitance, args.scale, args.window)
             worst = 0.0
             for number, word in enumerate(args.files, start=1):
                 path, separator, start = word.rpartition("@")
                 if not separator:
                     raise WaveformError(f"{word!r} is not FILE@START")
                 flips = signed_flips(*read_toggles(path), args.threshold)
-                settle = settle_time(flips, float(start))
+                try:
+                    settle = settle_time(flips, float(start), expected=expected,
+                                         rate_tolerance=args.rate_tolerance)
+                except WaveformError as error:
+                    raise WaveformError(f"{path}: {error}") from None
                 print(f"settle_us_{number} = {settle * 1e6:.4g}")
                 worst = max(worst, settle)
             print(f"settle_us = {worst * 1e6:.4g}")
@@ -153,6 +184,10 @@ def main(argv=None):
             flips = signed_flips(*read_toggles(path), args.threshold)
             if args.count:
                 print(f"{args.name}_flips_{number} = {sum(sign for _, sign in flips)}")
+                continue
+            if args.tally:
+                print(f"{args.name}_up_{number} = {sum(sign > 0 for _, sign in flips)}")
+                print(f"{args.name}_down_{number} = {sum(sign < 0 for _, sign in flips)}")
                 continue
             if args.times:
                 for time, sign in flips:

@@ -32,6 +32,14 @@ def deviation_pct(currents, rates, gain):
     return max(abs(f - gain * i) / abs(gain * i) for i, f in zip(currents, rates)) * 100
 
 
+def range_gain(currents, rates):
+    """Gain of one range: the slope where it has two currents or more,
+    rate over current where it has one."""
+    if len(currents) == 1:
+        return rates[0] / currents[0]
+    return slope(currents, rates)
+
+
 def slope(currents, rates):
     """Gain between the lowest and the highest current, free of any offset."""
     low = min(range(len(currents)), key=lambda k: currents[k])
@@ -88,13 +96,20 @@ def main(argv=None):
             print(f"deviation_pct = {deviation_pct(currents, rates, least):.4f}")
             print(f"deviation_mean_fit_pct = {deviation_pct(currents, rates, mean):.4f}")
         else:
-            if len(args.low) < 2 or len(currents) < 2:
-                raise fliprate.WaveformError("ratio needs two currents in each range")
+            if not args.low:
+                raise fliprate.WaveformError("ratio needs the low range's points after --low")
             low_currents, low_rates = rates_of(pairs(args.low), args.threshold)
             for current, value in zip(low_currents, low_rates):
                 print(f"rate_low_khz_at_{current * 1e9:.0f}na = {value / 1e3:.6g}")
-            high_gain = slope(currents, rates)
-            low_gain = slope(low_currents, low_rates)
+            # A single point a range carries the loop delay in its gain, which
+            # cancels in the ratio only where both ranges flip at one rate, so
+            # the rate difference is printed beside the ratio.
+            if len(currents) == 1 or len(low_currents) == 1:
+                if len(currents) != len(low_currents):
+                    raise fliprate.WaveformError("ratio needs one point in each range or two or more in each")
+                print(f"rate_difference_pct = {100 * (low_rates[0] / rates[0] - 1):.3f}")
+            high_gain = range_gain(currents, rates)
+            low_gain = range_gain(low_currents, low_rates)
             print(f"gain_high_khz_per_ua = {high_gain * 1e-9:.6g}")
             print(f"gain_low_khz_per_ua = {low_gain * 1e-9:.6g}")
             print(f"gain_ratio = {low_gain / high_gain:.5f}")
