@@ -24,9 +24,17 @@ RANGE_hi := 1
 RANGE_lo := 0
 AT_TEMP  := $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all netlist logic sch tran test signoff plots clean
+.PHONY: all setup netlist logic sch tran overrange test signoff plots budget clean
 
-all: netlist logic
+all: netlist logic layout
+
+# --------------------------------------------------------------------------
+#  Python packages of the tests
+# --------------------------------------------------------------------------
+
+setup:
+	@python3 -c 'import pytest' 2>/dev/null || \
+	  python3 -m pip install --quiet --disable-pip-version-check pytest
 
 # --------------------------------------------------------------------------
 #  Netlists from the xschem leaves
@@ -64,6 +72,29 @@ $(BUILD)/logic/heron_logic_gates.spice: $(BUILD)/logic/heron_logic.json tools/ga
 	python3 tools/gates2spice.py $< $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $@
 
 # --------------------------------------------------------------------------
+#  Drawn core: layout, DRC, LVS and extraction
+# --------------------------------------------------------------------------
+# The core netlist holds the three leaves, so it is rewritten when any of
+# them changes.
+
+PYTHON_EXE ?= python3
+CORE_CELLS := ota hourglass_switch tswitch capacitor_bank
+
+.PHONY: layout pex
+
+layout: $(BUILD)/gds/heron_core.gds
+
+$(BUILD)/gds/heron_core.gds: layout/heron_core.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) layout/heron_core.py $@
+
+$(BUILD)/netlist/heron_core.spice: $(CORE_CELLS:%=sch/%.sch)
+
+pex: layout $(BUILD)/netlist/heron_core.spice
+	signoff run signoff/heron_core.toml
+	signoff extract signoff/heron_core.toml heron_core
+
+# --------------------------------------------------------------------------
 #  Benches
 # --------------------------------------------------------------------------
 
@@ -73,7 +104,16 @@ sch: all
 tran: all
 	signoff sim $(CONFIG) convert --corner $(CORNER) --at iin=$(IIN) --at rng=$(RANGE_$(RANGE)) $(AT_TEMP)
 
-test: all
+# Over-range and range change at every corner, beyond the typical runs of CI
+overrange: all
+	for corner in tt slow fast; do \
+	  signoff sim $(CONFIG) overrange --corner $$corner --at scale=2,4 \
+	    --out $(BUILD)/overrange/$$corner || exit 1; \
+	  signoff sim $(CONFIG) range_change --corner $$corner \
+	    --out $(BUILD)/range_change/$$corner || exit 1; \
+	done
+
+test: setup all
 	python3 -m pytest -q tests
 
 signoff: all
@@ -85,6 +125,10 @@ LINEARITY_RUNS := $(BUILD)/signoff/heron/spec/linearity
 plots:
 	python3 tools/plot_linearity.py doc/linearity.png \
 	  $(foreach corner,tt slow fast,$(corner)=$(LINEARITY_RUNS)/$(corner)/post.log)
+
+# ngspice time of the last signoff run, bench by bench
+budget:
+	python3 tools/simtime.py $(BUILD)/signoff/heron/spec
 
 clean:
 	rm -rf $(BUILD)

@@ -11,7 +11,10 @@ rref     vref_src  vref     50
 .param bias_start=2u bias_delay=0
 ibias    vdda      ibias    pwl(0 {bias_start} {bias_delay+1n} {bias_start} {bias_delay+0.5u} 2u)
 ribias   vdda      ibias    100meg
-vrng     rng_src   0        {rng*vdd}
+* A deck may swap the range at rng_swap and back at rng_back.
+.param rng_swap=1 rng_back=2
+vrng     rng_src   0        pwl(0 {rng*vdd} {rng_swap} {rng*vdd} {rng_swap+1n} {(1-rng)*vdd}
++                           {rng_back} {(1-rng)*vdd} {rng_back+1n} {rng*vdd})
 rrng     rng_src   rng      1k
 
 * --------------------------------------------------------------------------

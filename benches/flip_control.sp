@@ -1,11 +1,12 @@
-flip_control -- triggers, blanking, gate drive and counts into the switch load
+flip_control -- triggers, arbitration, blanking, gate drive and counts into the switch load
 * ==========================================================================
 *  flip_control.sp -- flip control driving the hourglass switch
 * ==========================================================================
 
-* Logic nodes of a few fF hold less charge than the default chgtol, so the
-* step control misses their edges and the Newton loop fails on the next step.
-.option chgtol=1e-15
+* The supply ramp passes every latch of this cell, the switch and the bank
+* through a subthreshold region where the step control fails at the
+* default tolerances, so this bench tightens both.
+.option reltol=1e-4 chgtol=1e-15
 
 .param slow=0 tsup=0.5u tramp=2u tbias=7.5u vb=1.25
 .save v(vdda) v(cph) v(cpl) v(flip_up) v(flip_dn) v(xfc.phase) v(xfc.armed)
@@ -27,31 +28,46 @@ crange range   0 20f
 * --------------------------------------------------------------------------
 *  Supplies, bias and the analog nodes, all ramped together
 * --------------------------------------------------------------------------
-vdda  vdda  0 pwl(0 0 {tsup} 0 {tsup+tramp} {vdd})
-vvb   vbias 0 pwl(0 0 {tsup} 0 {tsup+tramp} {vb})
-vsen  sense 0 pwl(0 0 {tsup} 0 {tsup+tramp} {vb})
+* The ramps are exponential with a time constant of a quarter of tramp. A
+* corner in the supply ramp stops the step control, so none is used.
+vdda  vdda  0 exp(0 {vdd} {tsup} {tramp/4} 1 1)
+vvb   vbias 0 exp(0 {vb} {tsup} {tramp/4} 1 1)
+vsen  sense 0 exp(0 {vb} {tsup} {tramp/4} 1 1)
 rin   sense in 1k
 csen  in    0 10p
-vvo   vdrv  0 pwl(0 0 {tsup} 0 {tsup+tramp} {vb+0.5})
+vvo   vdrv  0 exp(0 {vb+0.5} {tsup} {tramp/4} 1 1)
 rvo   vdrv  vo 100
 iibn  0 ibn pwl(0 0 {tbias} 0 {tbias+10n} 1u)
 
 * --------------------------------------------------------------------------
-*  Comparator outputs and range through 1 kohm, 1 ns edges
+*  Comparator outputs and range through 1 kohm
 * --------------------------------------------------------------------------
-* Pulses for the fast cases. The slow case swaps them for a 0.25 V/us ramp
-* with a 20 MHz ripple, from 42% to 52% of the supply, across the trip
-* point of the input Schmitt trigger (47%).
-vcph  cph_a 0 pwl(0 0 5u 0 5.001u {vdd*(1-slow)} 5.1u {vdd*(1-slow)} 5.101u 0
-+                 10u 0 10.001u {vdd*(1-slow)} 10.1u {vdd*(1-slow)} 10.101u 0
-+                 14u 0 14.001u {vdd*(1-slow)} 15.5u {vdd*(1-slow)} 15.501u 0)
-vslow cph_b cph_a pwl(0 0 1u 0 1.001u {0.42*vdd*slow} {1u+0.4*vdd*1u} {0.52*vdd*slow}
-+                    {1.001u+0.4*vdd*1u} 0)
+* Fast cases use 1 ns edges. The race cases raise CPH and CPL for 100 ns
+* each, CPH first by 0, 50 and 200 ps and then CPL first by 50 and 200 ps.
+* The slow case swaps them for a 0.5 V/us ramp with a 20 MHz ripple of
+* 0.1 V peak to peak, from 30% to 70% of the supply, across both trip
+* points of the input Schmitt trigger.
+.param fast={vdd*(1-slow)}
+vcph  cph_a 0 pwl(0 0 5u 0 5.001u {fast} 5.1u {fast} 5.101u 0
++                 10u 0 10.001u {fast} 10.1u {fast} 10.101u 0
++                 14u 0 14.001u {fast} 16u {fast} 16.001u 0
++                 18u 0 18.001u {fast} 18.1u {fast} 18.101u 0
++                 19.5u 0 19.501u {fast} 19.6u {fast} 19.601u 0
++                 21u 0 21.001u {fast} 21.1u {fast} 21.101u 0
++                 22.50005u 0 22.50105u {fast} 22.6u {fast} 22.601u 0
++                 24.0002u 0 24.0012u {fast} 24.1u {fast} 24.101u 0)
+vslow cph_b cph_a pwl(0 0 1u 0 1.001u {0.3*vdd*slow} {1u+0.8*vdd*1u} {0.7*vdd*slow}
++                    {1.001u+0.8*vdd*1u} 0)
 vrip  cph_c cph_b sin(0 {0.05*slow} 20meg 1u)
 rcph  cph_c cph 1k
-vcpl  cpl_a 0 pwl(0 0 6u 0 6.001u {vdd*(1-slow)} 8.5u {vdd*(1-slow)} 8.501u 0
-+                 12u 0 12.001u {vdd*(1-slow)} 12.1u {vdd*(1-slow)} 12.101u 0
-+                 14u 0 14.001u {vdd*(1-slow)} 15u {vdd*(1-slow)} 15.001u 0)
+vcpl  cpl_a 0 pwl(0 0 6u 0 6.001u {fast} 8.5u {fast} 8.501u 0
++                 12u 0 12.001u {fast} 12.1u {fast} 12.101u 0
++                 14u 0 14.001u {fast} 15.2u {fast} 15.201u 0
++                 18u 0 18.001u {fast} 18.1u {fast} 18.101u 0
++                 19.50005u 0 19.50105u {fast} 19.6u {fast} 19.601u 0
++                 21.0002u 0 21.0012u {fast} 21.1u {fast} 21.101u 0
++                 22.5u 0 22.501u {fast} 22.6u {fast} 22.601u 0
++                 24u 0 24.001u {fast} 24.1u {fast} 24.101u 0)
 rcpl  cpl_a cpl 1k
 vrng  rng_a 0 pwl(0 0 {tsup} 0 {tsup+tramp} {vdd} 11.8u {vdd} 11.801u 0
 +                 13.5u 0 13.501u {vdd})
@@ -63,7 +79,7 @@ set wr_singlescale
 * --------------------------------------------------------------------------
 *  Fast cases, supply ramp with the bias 5 us late
 * --------------------------------------------------------------------------
-tran 0.1n 16.5u 0 20n uic
+tran 0.1n 25.5u 0 20n uic
 let half = vecmax(v(vdda)) / 2
 set vh = $&half
 
@@ -73,19 +89,31 @@ let up_edges = abs((v(flip_up)[1,n-1] gt $vh) - (v(flip_up)[0,n-2] gt $vh))
 let down_edges = abs((v(flip_dn)[1,n-1] gt $vh) - (v(flip_dn)[0,n-2] gt $vh))
 let flip_edges = abs((v(xfc.phase)[1,n-1] gt $vh) - (v(xfc.phase)[0,n-2] gt $vh))
 
-compose case_start values 3u 9.5u 11.9u 13.9u
-compose case_stop  values 9.5u 11.5u 13.4u 16.5u
+compose case_start values 3u 9.5u 11.9u 13.9u 17.5u 19u 20.5u 22u 23.5u
+compose case_stop  values 9.5u 11.5u 13.4u 17u 19u 20.5u 22u 23.5u 25.5u
+let flips = vector(9)
+let ups = vector(9)
+let downs = vector(9)
 let idx = 0
-foreach case powerup single_up single_down both_high
+foreach case powerup single_up single_down both_high race_even race_up_50 race_up_200 race_down_50 race_down_200
   let inside = (tm ge case_start[idx]) * (tm lt case_stop[idx])
-  let flips = floor(0.5 + mean(flip_edges * inside) * length(tm))
-  let ups = floor(0.5 + mean(up_edges * inside) * length(tm))
-  let downs = floor(0.5 + mean(down_edges * inside) * length(tm))
-  echo "{$case}_flips = $&flips"
-  echo "{$case}_up = $&ups"
-  echo "{$case}_down = $&downs"
+  let flips[idx] = floor(0.5 + mean(flip_edges * inside) * length(tm))
+  let ups[idx] = floor(0.5 + mean(up_edges * inside) * length(tm))
+  let downs[idx] = floor(0.5 + mean(down_edges * inside) * length(tm))
+  let f = flips[idx]
+  let u = ups[idx]
+  let d = downs[idx]
+  echo "{$case}_flips = $&f"
+  echo "{$case}_up = $&u"
+  echo "{$case}_down = $&d"
   let idx = idx + 1
 end
+
+* Power-up holds the CPH pulse and takes CPL once the bias has come
+let fast_errors = abs(flips[0] - 1) + ups[0] + abs(downs[0] - 1)
+let fast_errors = fast_errors + abs(flips[1] - 1) + abs(ups[1] - 1) + downs[1]
+let fast_errors = fast_errors + abs(flips[2] - 1) + ups[2] + abs(downs[2] - 1)
+echo "fast_case_errors = $&fast_errors"
 
 * Bias late, the first flip must wait for the blanking that the bias times
 meas tran t_first_flip when v(xfc.phase)=$vh cross=1 from=3u
@@ -93,18 +121,24 @@ let powerup_wait = (t_first_flip - 7.5u) * 1e9
 echo "powerup_wait_ns = $&powerup_wait"
 
 * Lock-up with both comparators high, then CPH alone
-let both_inside = (tm ge 13.9u) * (tm lt 16.5u)
-let both_flips = floor(0.5 + mean(flip_edges * both_inside) * length(tm))
-let both_ups = floor(0.5 + mean(up_edges * both_inside) * length(tm))
-let both_downs = floor(0.5 + mean(down_edges * both_inside) * length(tm))
-let lockup = (both_flips lt 3) + (both_ups ne both_flips) + (both_downs gt 0) gt 0
+let lockup = (flips[3] lt 3) + (ups[3] ne flips[3]) + (downs[3] gt 0) gt 0
 echo "lockup = $&lockup"
+
+* Races, one flip and one count in each
+let idx = 4
+foreach case even up_50 up_200 down_50 down_200
+  let counted = ups[idx] + downs[idx]
+  let direction = ups[idx] - downs[idx]
+  echo "race_{$case}_counted = $&counted"
+  echo "race_{$case}_direction = $&direction"
+  let idx = idx + 1
+end
 
 * Blanking after the single up trigger, from CPH to the timer rearming
 meas tran blank_start when v(cph)=$vh rise=1 from=9.9u
 meas tran blank_stop  when v(xfc.armed)=$vh rise=1 from=9.9u
-let blank = (blank_stop - blank_start) * 1e9
-echo "blank_ns = $&blank"
+let blanking = (blank_stop - blank_start) * 1e9
+echo "blanking_ns = $&blanking"
 
 * Gate drive, the summed on-state of all phases falls at the first switch edge
 let on_h0 = (v(sh0) + ($vh * 2 - v(sh0b)) - abs(v(sh0) - ($vh * 2 - v(sh0b)))) / 2
@@ -144,8 +178,6 @@ echo "gap_max_ns = $&gap_most"
 * --------------------------------------------------------------------------
 *  Slow CPH edge with ripple, bias present from the start
 * --------------------------------------------------------------------------
-let slow_stop = 1.5u + 0.8u * half
-set slow_stop = $&slow_stop
 alterparam slow = 1
 alterparam tsup = 0.1u
 alterparam tramp = 0.5u
@@ -154,7 +186,7 @@ reset
 * The Schmitt snap on a slow input converges only with short steps and a
 * tighter charge tolerance.
 option chgtol=1e-16
-tran 0.1n $slow_stop 0 1n uic
+tran 0.1n 4u 0 1n uic
 
 let n = length(time)
 let tm = time[1,n-1]

@@ -9,17 +9,13 @@
 .include sensor.inc
 .include start_state.inc
 
-* Small logic nodes in the flip control need a tight charge tolerance, or
-* the step control misses the Schmitt trigger snapping at a slow crossing.
+.param iin=50n rng=1 vstart=1.25
+.csparam mim_value={mim_scale}
 .options method=gear reltol=1e-4 klu chgtol=1e-15
 
-* The integrator starts at the window centre. A start near a threshold would
-* be quicker, but the operating point holds VOUT while the OTA is open at DC,
-* and away from the centre the first microsecond then swings far enough to
-* flip. The slow currents get a longer maximum step while they ramp, and
-* every run has 15 us more for a start-up burst, which the rate skips.
-.param iin=50n rng=1 vstart=1.25
-
+* Each run is positioned 0.1 V below VR+ by 5 uA and then timed over three
+* flips, two periods. The maximum step is a hundredth of a period, so the
+* slow currents ramp in large steps between flips.
 .save flip_up flip_dn vout in xdut.vb xdut.cph
 .control
 set wr_singlescale
@@ -32,15 +28,23 @@ let currents[3] = 500n
 let currents[4] = 1u
 let currents[5] = 2u
 let currents[6] = 5u
+let feedback = 10.5p * mim_value
+let flipped = 10p * mim_value
+let position = 5u
+let travel = 0.4
 let k = 0
 while k lt 7
   let current = currents[k]
-  let periods = 2.2 - (current lt 150n)
-  let stop = 15u + 5.25p / current + periods * 10p / current
-  let longest = 20n + 80n * (current lt 300n)
+  let period = flipped / current
+  let tpos = travel * feedback / position
+  let stop = tpos + 0.2 * feedback / current + 2.3 * period
+  let longest = min(period / 100, 200n)
   alterparam iin = $&current
+  alterparam ipos = $&position
+  alterparam tpos = $&tpos
   reset
   tran 5n $&stop 0 $&longest
+  rusage tranpoints trantime
   if k eq 6
     let lag = v(in) - v(xdut.vb)
     meas tran lag_at_flip find lag when v(xdut.cph)=1.65 rise=1

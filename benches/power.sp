@@ -13,8 +13,6 @@
 .param iin=5u rng=1 vstart=1.25
 .csparam analog_volts={vdd}
 .csparam logic_volts={vddl}
-* Small logic nodes in the flip control need a tight charge tolerance, or
-* the step control misses the Schmitt trigger snapping at a slow crossing.
 .options method=gear reltol=1e-4 klu chgtol=1e-15
 
 * Some kit cells hold nodes with no DC path once the macro is attached, and
@@ -30,7 +28,7 @@ xlogic   clk rst_n flip_up flip_dn range_hi vl vl vl vl vl vl vl vh vl vh vl
 + word_7 word_8 word_9 word_10 word_11 word_12 word_13 word_14 word_15
 + word_16 word_17 word_18 word_19 word_valid word_range word_settled vddd 0  heron_logic_gates
 vclk     clk_src   0        pulse(0 {vddl} 0 1n 1n 124n 250n)
-rclk     clk_src   clk      50
+rclk     clk_src   clk      1k
 vrst     rst_src   0        pwl(0 0 0.5u 0 0.501u {vddl})
 rrst     rst_src   rst_n    50
 vhigh    vh        0        {vddl}

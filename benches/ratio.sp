@@ -1,4 +1,4 @@
-* heron-current ratio: gains of both ranges at 10% and 40% of full scale
+* heron-current ratio: gains of both ranges at one flip rate
 * ==========================================================================
 *  ratio.sp -- high-range and low-range gain for the range ratio
 * ==========================================================================
@@ -9,39 +9,45 @@
 .include sensor.inc
 .include start_state.inc
 
-.param iin=500n rng=1 vstart=1.25
-
-* Each run starts at the window centre and has 15 us more than its flips
-* need, for a start-up burst that the rate skips.
-* Small logic nodes in the flip control need a tight charge tolerance, or
-* the step control misses the Schmitt trigger snapping at a slow crossing.
+.param iin=2u rng=1 vstart=1.25
+.csparam mim_value={mim_scale}
 .options method=gear reltol=1e-4 klu chgtol=1e-15
 
+* Both ranges flip at 200 kHz, 40% of full scale, so the loop delay takes
+* the same share of each period and cancels in the ratio. Each run is
+* positioned 0.1 V below VR+ and timed over three flips.
 .save flip_up flip_dn vout in
 .control
 set wr_singlescale
 set wr_vecnames
-let currents = vector(4)
-let ranges = vector(4)
-let currents[0] = 500n
-let currents[1] = 2u
-let currents[2] = 25n
-let currents[3] = 100n
+let currents = vector(2)
+let ranges = vector(2)
+let positions = vector(2)
+let currents[0] = 2u
+let currents[1] = 100n
 let ranges[0] = 1
-let ranges[1] = 1
-let ranges[2] = 0
-let ranges[3] = 0
+let ranges[1] = 0
+let positions[0] = 5u
+let positions[1] = 1u
+let travel = 0.4
 let k = 0
-while k lt 4
+while k lt 2
   let current = currents[k]
   let range = ranges[k]
-  let capacitance = 0.5p + 9.5p * range
-  let stop = 15u + 0.5 * (capacitance + 0.5p) / current + 2.2 * capacitance / current
-  let longest = 20n + 80n * (current lt 300n) * range
+  let position = positions[k]
+  let flipped = (0.5p + 9.5p * range) * mim_value
+  let feedback = flipped + 0.5p * mim_value
+  let period = flipped / current
+  let tpos = travel * feedback / position
+  let stop = tpos + 0.2 * feedback / current + 2.3 * period
+  let longest = min(period / 100, 200n)
   alterparam iin = $&current
   alterparam rng = $&range
+  alterparam ipos = $&position
+  alterparam tpos = $&tpos
   reset
   tran 5n $&stop 0 $&longest
+  rusage tranpoints trantime
   wrdata flips_$&k v(flip_up) v(flip_dn)
   let k = k + 1
 end

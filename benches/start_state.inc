@@ -7,4 +7,4 @@
 * comparator is high. The operating point is therefore taken in phase 0 with
 * both comparators low, VOUT at vstart and the plates on IN and VOUT.
 .ic v(vout)={vstart} v(in)=1.25 v(xdut.xflip.phase)=0 v(xdut.cph)=0 v(xdut.cpl)=0
-+ v(xdut.cha)=1.25 v(xdut.chb)={vstart} v(xdut.cla)=1.25 v(xdut.clb)={vstart}
++ v(xdut.xcore.cha)=1.25 v(xdut.xcore.chb)={vstart} v(xdut.xcore.cla)=1.25 v(xdut.xcore.clb)={vstart}

@@ -22,7 +22,7 @@
 * too. The other two hold VOUT at a rail with the supplies up and then let go.
 .include start_state.inc
 
-.save flip_up flip_dn vout in xdut.cha xdut.chb xdut.xflip.phase
+.save flip_up flip_dn vout in xdut.xcore.cha xdut.xcore.chb xdut.xflip.phase
 .control
 set wr_singlescale
 set wr_vecnames
@@ -46,7 +46,7 @@ alterparam vstart = 0.05
 reset
 tran 5n 30u 0 20n
 wrdata flips_low_rail v(flip_up) v(flip_dn)
-let across = v(xdut.cha) - v(xdut.chb)
+let across = v(xdut.xcore.cha) - v(xdut.xcore.chb)
 meas tran low_rail_vc_10ns find across at=10n
 meas tran t_first when v(xdut.xflip.phase)=1.65 cross=1 from=5n
 let t_before = t_first - 1n
@@ -57,7 +57,7 @@ alterparam vstart = 3.2
 reset
 tran 5n 30u 0 20n
 wrdata flips_high_rail v(flip_up) v(flip_dn)
-let across = v(xdut.cha) - v(xdut.chb)
+let across = v(xdut.xcore.cha) - v(xdut.xcore.chb)
 meas tran high_rail_vc_10ns find across at=10n
 meas tran t_first when v(xdut.xflip.phase)=1.65 cross=1 from=5n
 let t_before = t_first - 1n

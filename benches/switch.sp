@@ -170,6 +170,28 @@ echo "leak_check_pa = $&injected"
 alter iknown dc = 0
 
 * --------------------------------------------------------------------------
+*  Current into VB with VO over the range, 70 C
+* --------------------------------------------------------------------------
+* A plate on VO must not forward-bias a well on VB, because the OTA would
+* feed that current into the VB tap of the ladder. VO is taken 0.75 V past
+* VR+ for an over-range ramp.
+set vb_load = 0
+foreach millivolts 750 1750 2500
+  let vout = $millivolts / 1000
+  alter vvo  dc = $&vout
+  alter vcha dc = $&vout
+  alter vchb dc = $&vout
+  op
+  let into_vb = abs(i(vvb)) * 1e9
+  echo "vb_phase1_vo{$millivolts}_na = $&into_vb"
+  if into_vb > $vb_load
+    set vb_load = $&into_vb
+  end
+end
+echo "vb_load_na = $vb_load"
+alter vvo dc = 1.25
+
+* --------------------------------------------------------------------------
 *  Low-quad plate load at 1 MHz, quad open
 * --------------------------------------------------------------------------
 option temp = 27

@@ -110,17 +110,20 @@ table gives each, with what was done.
      - serious
      - Each comparator output is captured by one regenerative stage in the
        flip control, and the trigger, phase toggle, count toggle and
-       blanking all derive from that one decision. Two trigger latches can
-       still both set if CPL and CPH rise within about 100 ps (listed).
-     - ``flip_control`` (``slow_edge_errors``)
+       blanking all derive from that one decision. An arbiter lets exactly
+       one direction win when CPH and CPL rise together.
+     - ``flip_control`` (``slow_edge_errors`` and the race cases at 0, 50
+       and 200 ps of skew, both orders, every corner)
    * - S2
      - Comparator offsets of 17 mV let a high-range flip at 50 nA land close
        enough to the far threshold that the loop flips back and the word
        stays near zero.
      - serious
      - Comparator offset budgeted at 10 mV each (systematic and 3 sigma).
-     - ``comparator`` (trip points and sampled spread). High-range mismatch
-       samples at +50 nA and -50 nA are not built yet (listed)
+     - ``comparator`` (trip points, and offset at mean and 3 sigma of 30
+       samples) and ``margin50`` (ten mismatch samples at +50 nA and
+       -50 nA, one flip the right way and the far-side margin against the
+       ladder taps)
    * - S3
      - The dynamic range row can pass with a model that hardly flips,
        whatever the packet size.
@@ -132,6 +135,92 @@ table gives each, with what was done.
      - No planned run puts the assembled extracted core into the linearity
        and ratio benches, so wiring between bank and switch is never seen.
      - serious
-     - The core is to be drawn and extracted as one assembled block, and the
-       linearity and ratio benches load that netlist.
-     - not built yet (listed with the drawn core)
+     - The core is drawn and extracted as one assembled block, heron_core,
+       and every bench that includes heron_afe loads that netlist.
+     - ``linearity``, ``ratio`` and ``ratio_mismatch`` on the extracted
+       core, and the DRC, LVS and extraction of ``heron_core.toml``
+
+3. Review of the revised plan and of the first landing
+=====================================================
+
+The plan was revised after the first landing (flip control from cells with
+an arbiter, a simulation budget, the swept zero-input current of the model,
+one drawn cell heron_core). The revision and the landing were reviewed by
+reading the specification, the limits, the plan, the tool notes and the
+project, and by working cases by hand. The table gives each finding with the
+run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - With heron_core listed in place of its blocks, the offset, noise and
+       block benches lose the definitions of the OTA, the switch and the bank.
+     - serious
+     - heron_afe instantiates heron_core, which is listed with its layout
+       beside the three leaf schematics. Probes into the core use its flat
+       names.
+     - every bench of ``signoff run``, with the core extracted
+   * - V2
+     - A doubled low unit patched in the schematic alone stops the run at LVS
+       or leaves the extracted ratio at 20, so nothing is caught.
+     - serious
+     - The fault patches the bank schematic and the layout script together.
+     - fault ``doubled_low_unit`` (reruns ``ratio``). The model figure it
+       must also move is not built yet
+   * - V3
+     - At 2,000 time steps a flip the locked convert rows alone cost about
+       90 core-minutes.
+     - serious
+     - Flips made cheaper at their cause, runs positioned near a threshold,
+       one current for each range in the ratio, and the step free to grow
+       along the ramps.
+     - the table of runs, flips, time points and core-minutes that
+       ``tools/simtime.py`` prints at the end of ``.ci/run``
+   * - V4
+     - At four times full scale a flip fires at the end of the blanking with
+       more than one packet, so charge is lost from the count.
+     - serious
+     - No flip is lost up to twice full scale. Above it the words under-read
+       while it lasts, and the converter returns without a reset.
+     - ``overrange`` (twice and four times full scale, words after the
+       return) and ``range_change`` (low quad floating for 10 us)
+   * - V5
+     - The dynamic range keeps only 0.2 dB at the slow corner, and 2% more
+       low-range packet fails it.
+     - serious
+     - The low-range plate wiring is kept short in the drawn core.
+     - extraction of ``heron_core``. The model row is not built yet
+   * - L1
+     - The start-up figure accepts any periodic train, so a comparator stuck
+       high passes as settled.
+     - serious
+     - The settled rate is held to iin / (C x 1 V) within 5%.
+     - ``startup``, and the stuck-train cases of the extractor tests
+   * - L2
+     - The convert row passes a gain error of 10% at 4 uA.
+     - serious
+     - Every word is held to the toggle edges of its frame, the sum of the
+       settled words to the charge, and the flip rate to iin / (C x 1 V).
+     - ``convert`` (rows ``convert_edges``, ``convert_sum``,
+       ``convert_gain``)
+   * - L3
+     - The far-side margin against fixed edges of 0.5 V cannot see the VB
+       kick or a comparator's offset.
+     - serious
+     - The margin is taken against V(VR+) - V(VB) and V(VR-) - V(VB) when the
+       blanking ends. The kick is measured and the failure note corrected.
+     - ``recovery`` (prints the kick) and ``margin50``
+   * - L4
+     - The whole sign-off took about 420 core-minutes and could not finish
+       on a 2-core machine.
+     - serious
+     - As V3.
+     - as V3
+

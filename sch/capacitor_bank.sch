@@ -222,28 +222,3 @@ C {sg13g2_pr/cap_cmim.sym} 1660 1580 0 0 {name=CD_r6c6 model=cap_cmim w=18.2e-6 
 C {devices/lab_pin.sym} 1660 1550 3 0 {name=l97 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 1660 1610 1 0 {name=l98 sig_type=std_logic lab=VSSA}
 T {dummy, unit size} 1700 1620 0 0 0.15 0.15 {}
-T {Estimated wire and bottom-plate loads} 0 1760 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 100 1840 0 0 {name=CPHA model=cparasitic C=30f spiceprefix=X}
-C {devices/lab_pin.sym} 100 1810 3 0 {name=l99 sig_type=std_logic lab=CHA}
-C {devices/lab_pin.sym} 100 1870 1 0 {name=l100 sig_type=std_logic lab=VSSA}
-T {top-plate bus of 20 units} 140 1880 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 360 1840 0 0 {name=CPHB model=cparasitic C=80f spiceprefix=X}
-C {devices/lab_pin.sym} 360 1810 3 0 {name=l101 sig_type=std_logic lab=CHB}
-C {devices/lab_pin.sym} 360 1870 1 0 {name=l102 sig_type=std_logic lab=VSSA}
-T {20 bottom plates at 3 fF and bus} 400 1880 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 620 1840 0 0 {name=CPLA model=cparasitic C=1.5f spiceprefix=X}
-C {devices/lab_pin.sym} 620 1810 3 0 {name=l103 sig_type=std_logic lab=CLA}
-C {devices/lab_pin.sym} 620 1870 1 0 {name=l104 sig_type=std_logic lab=VSSA}
-T {short top-plate lead} 660 1880 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 880 1840 0 0 {name=CPLB model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 880 1810 3 0 {name=l105 sig_type=std_logic lab=CLB}
-C {devices/lab_pin.sym} 880 1870 1 0 {name=l106 sig_type=std_logic lab=VSSA}
-T {one bottom plate and lead} 920 1880 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1140 1840 0 0 {name=CPIN model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1140 1810 3 0 {name=l107 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 1140 1870 1 0 {name=l108 sig_type=std_logic lab=VSSA}
-T {CFIX top-plate lead} 1180 1880 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 1840 0 0 {name=CPVO model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 1400 1810 3 0 {name=l109 sig_type=std_logic lab=VO}
-C {devices/lab_pin.sym} 1400 1870 1 0 {name=l110 sig_type=std_logic lab=VSSA}
-T {CFIX bottom plate and lead} 1440 1880 0 0 0.15 0.15 {}

@@ -13,10 +13,8 @@ xbias    VDDA VSSA IBIAS IB_OTA IB_CH IB_CL IB_FC            bias
 * --------------------------------------------------------------------------
 *  Integrator core
 * --------------------------------------------------------------------------
-xota     VDDA VSSA VB IN VOUT IB_OTA                         ota
-xbank    CHA CHB CLA CLB IN VOUT VSSA                        capacitor_bank
-xswitch  VDDA VSSA IN VOUT VB CHA CHB CLA CLB
-+        SH0 SH0B SH1 SH1B SL0 SL0B SL1 SL1B                 hourglass_switch
+xcore    VDDA VSSA VB IN VOUT IB_OTA
++        SH0 SH0B SH1 SH1B SL0 SL0B SL1 SL1B                 heron_core
 
 * --------------------------------------------------------------------------
 *  Window comparators and flip control
