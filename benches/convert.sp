@@ -66,12 +66,13 @@ while k le 4
     let window_end = frame_end - 500n + 0.5n
     let tsample = tvalid + 50n
     meas tran wordk find signed at=$&tsample
+    let wordk = floor(wordk + 0.5)
     meas tran settledk find v(settled) at=$&tsample
     echo "word_$&k = $&wordk"
     echo "settled_$&k = $&settledk"
     if window_start > 0
       let inside = (edge_time ge window_start) * (edge_time lt window_end)
-      let counted = mean(net_edges * inside) * length(net_edges)
+      let counted = floor(mean(net_edges * inside) * length(net_edges) + 0.5)
       let mismatch = abs(wordk - counted)
       echo "edges_$&k = $&counted"
       if mismatch > worst_mismatch
@@ -98,7 +99,7 @@ end
 * --------------------------------------------------------------------------
 *  Gain over every flip of the record
 * --------------------------------------------------------------------------
-let flips = mean(any_edges) * length(any_edges)
+let flips = floor(mean(any_edges) * length(any_edges) + 0.5)
 let first_flip = vecmin(edge_time * any_edges + 1 * (1 - any_edges))
 let last_flip = vecmax(edge_time * any_edges)
 let measured_rate = (flips - 1) / (last_flip - first_flip)

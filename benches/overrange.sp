@@ -37,10 +37,10 @@ let edge_time = time[1,n-1]
 let up_level = v(flip_up) gt 0.6
 let down_level = v(flip_dn) gt 0.6
 let net_edges = abs(up_level[1,n-1] - up_level[0,n-2]) - abs(down_level[1,n-1] - down_level[0,n-2])
-let flips = mean(abs(net_edges)) * length(net_edges)
+let flips = floor(mean(abs(net_edges)) * length(net_edges) + 0.5)
 echo "flips = $&flips"
 let over = (edge_time ge 3u) * (edge_time lt 18u) * abs(net_edges)
-let over_flips = mean(over) * length(over)
+let over_flips = floor(mean(over) * length(over) + 0.5)
 let first_over = vecmin(edge_time * over + 1 * (1 - over))
 let last_over = vecmax(edge_time * over)
 let over_rate = (over_flips - 1) / (last_over - first_over)
@@ -65,10 +65,11 @@ while k le 6
     let window_end = 250n * floor(tvalid / 250n) - 500n + 0.5n
     let tsample = tvalid + 50n
     meas tran wordk find signed at=$&tsample
+    let wordk = floor(wordk + 0.5)
     echo "word_$&k = $&wordk"
     if window_start > 0
       let inside = (edge_time ge window_start) * (edge_time lt window_end)
-      let counted = mean(net_edges * inside) * length(net_edges)
+      let counted = floor(mean(net_edges * inside) * length(net_edges) + 0.5)
       let mismatch = abs(wordk - counted)
       if mismatch > worst_mismatch
         let worst_mismatch = mismatch
