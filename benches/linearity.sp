@@ -12,6 +12,10 @@
 .param iin=50n rng=1 vstart=1.25
 .csparam mim_value={mim_scale}
 .options method=gear reltol=1e-4 klu chgtol=1e-15
+* Latches of the flip control and the kit's cells leave the operating point
+* unsolved in some mismatch samples without a path to ground. 1 TOhm on
+* every node draws at most a few pA, far below the currents measured here.
+.options rshunt=1e12
 
 * Each run is positioned 0.1 V below VR+ by 5 uA and then timed over three
 * flips, two periods. The maximum step is a hundredth of a period, so the

@@ -23,6 +23,10 @@
 aframe   [vl vl vl vl vl vl vl vl vl vl vl vl vl vl vh vl vh vl vl] [dfc18 dfc17 dfc16 dfc15 dfc14 dfc13 dfc12 dfc11 dfc10 dfc9 dfc8 dfc7 dfc6 dfc5 dfc4 dfc3 dfc2 dfc1 dfc0] tologic
 
 .options method=gear reltol=1e-4 klu
+* Latches of the flip control and the kit's cells leave the operating point
+* unsolved in some mismatch samples without a path to ground. 1 TOhm on
+* every node draws at most a few pA, far below the currents measured here.
+.options rshunt=1e12
 .save flip_up flip_dn valid settled w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16 w17 w18 w19
 .control
 tran 2n 33.1u 0 20n

@@ -12,10 +12,17 @@
 .param iin=2u rng=1 vstart=1.25
 .csparam mim_value={mim_scale}
 .options method=gear reltol=1e-4 klu chgtol=1e-15
+* Latches of the flip control and the kit's cells leave the operating point
+* unsolved in some mismatch samples without a path to ground. 1 TOhm on
+* every node draws at most a few pA, far below the currents measured here.
+.options rshunt=1e12
 
 * Both ranges flip at 200 kHz, 40% of full scale, so the loop delay takes
 * the same share of each period and cancels in the ratio. Each run is
-* positioned 0.1 V below VR+ and timed over three flips.
+* positioned 0.1 V below VR+ and timed over three flips. The operating
+* point is always taken in the high range, and the low-range run swaps to
+* its range after 10 ns, because the operating point in the low range
+* fails in some mismatch samples.
 .save flip_up flip_dn vout in
 .control
 set wr_singlescale
@@ -41,8 +48,9 @@ while k lt 2
   let tpos = travel * feedback / position
   let stop = tpos + 0.2 * feedback / current + 2.3 * period
   let longest = min(period / 100, 200n)
+  let swap = 1 - 0.99999999 * (range eq 0)
   alterparam iin = $&current
-  alterparam rng = $&range
+  alterparam rng_swap = $&swap
   alterparam ipos = $&position
   alterparam tpos = $&tpos
   reset

@@ -18,6 +18,10 @@
 * Small logic nodes in the flip control need a tight charge tolerance, or
 * the step control misses the Schmitt trigger snapping at a slow crossing.
 .options method=gear reltol=1e-4 klu chgtol=1e-15
+* Latches of the flip control and the kit's cells leave the operating point
+* unsolved in some mismatch samples without a path to ground. 1 TOhm on
+* every node draws at most a few pA, far below the currents measured here.
+.options rshunt=1e12
 .param iin=50n rng=1 vstart=1.25
 .csparam mim_value={mim_scale}
 

@@ -59,6 +59,63 @@ attempts at a row still missed are numbered as attempts.
    CPH pulse as down. This was found by reading the circuit and was not
    simulated. The flip control now has one trigger latch for each direction.
 
+1.8 Gate-driver net named like its port
+   The internal net ``on`` of the gate driver was the same node as its port
+   ``ON``, because SPICE names ignore case. Both switch pairs stayed open and
+   the first converter run went to the rail. The internal nets are now
+   ``open`` and ``closed``.
+
+1.9 Hold transistor in the middle of a stack
+   With the grant-gated hold transistor in the middle of the arbiter's
+   stack, the stack node floated during the supply ramp and the flip-control
+   bench stopped. The grant transistor now sits at the rail.
+
+1.10 Schmitt trigger on the timer capacitor
+   A Schmitt trigger directly on the timer MIM stopped the converter with a
+   time step too small at the end of a blanking, where a slowly ramping
+   high-impedance node set off the snap. Two inverters, the first one long,
+   now drive the trigger.
+
+1.11 Wells of the low quad forward-biased
+   The plate-side PMOS of the low quad had their wells on VB, so a plate on
+   VOUT forward-biased them. With VOUT at 2.5 V (over-range) 67 uA flowed
+   into VB at fast, 70 C (``switch``). Their wells are now on VDDA, which
+   gives 0.28 nA. The reverse-biased junctions raise the leakage at fast,
+   70 C from 0.14 pA to 0.75 pA and at fast, 27 C to 0.25 pA, and the
+   low-range on-resistance from 6.2 to 7.1 kOhm at tt.
+
+1.12 Wire loads refused by LVS
+   The estimated wire loads in the OTA and bank schematics counted as ideal
+   elements that cannot be drawn, and LVS of the core failed. They were
+   removed, because the extraction now carries the wiring.
+
+1.13 Ratio of the first extracted core
+   The first extracted core gave a ratio of 19.05 at tt, because each low
+   plate carried about 53 fF: the plate buses ran the full width of the
+   switch side by side (14 fF from CLA to CLB). Each plate now has a short
+   bus under its own two switch cells, and the two low tracks leave the low
+   unit on opposite sides (CLA to CLB 1.9 fF in the bank). The plates carry
+   28 fF and 29 fF, and the ratio is 19.76.
+
+1.14 Faults of the first core layouts
+   The dummy ring of the bank floated, which LVS cannot see because it
+   drops shorted dummies, and an unnamed net in the extraction showed it.
+   An inner dummy's plate tie shorted two ports in a channel that carried
+   the low taps, and a Metal3 jog in the OTA shorted X to OUT. Each was
+   redrawn. On the way the layout broke the latch-up tap distance, NWell
+   enclosure of a tap in thick oxide, thick-oxide notch, via spacing,
+   Metal2 area and TopMetal1 notch rules, which more taps, larger
+   enclosures and merged shapes cleared.
+
+1.15 Charge injected into the low range
+   With the flip control from cells, each quad had the same gate driver,
+   whose output stage (12 um and 16 um PMOS) is sized for the high quad.
+   Its fast edges on the 1 um switches of the low quad raised the low-range
+   rate, and the ratio read 20.29 at tt and 20.39 at fast on the extracted
+   core (``ratio``), against 20.02 with the first flip control. The driver
+   takes its output widths as parameters, and the low quad's drivers are
+   2 um, which gives 20.05 at tt.
+
 2. Benches and tools
 ====================
 
@@ -152,6 +209,47 @@ attempts at a row still missed are numbered as attempts.
    simulation. A 1 us positioning current now brings the ramp to about
    30 mV before the threshold, and the flip comes at 6 to 7 us with the
    same far-side margin within 0.01 mV.
+
+2.15 Open-loop gain of the core with floating plates
+   The core deck first read -180 dB, because with the low quad open its
+   plates float, the operating point failed and the fallback start left IN
+   near 0 V. The deck closes both quads.
+
+2.16 Flip-control bench in the supply ramp
+   The flip-control bench stopped during the supply ramp, with the first
+   and the present flip control alike, where the latches, the switch and
+   the bank are all subthreshold at once. Its supplies now ramp
+   exponentially, and the bench keeps reltol 1e-4 and chgtol 1e-15.
+
+2.17 Cost of a flip
+   A 16 us run at 4 uA (tt, extracted core, six flips) takes 10,729 time
+   points with gear, reltol 1e-4 and KLU, about 1,790 a flip, and the same
+   with the flip control from cells as with the flat one. A trtol of 20, an
+   itl4 of 30 and a 100 ns maximum step changed the count by less than 3%,
+   and trap took 20% fewer at the same rate within 0.01%. With reltol 1e-3,
+   or chgtol 1e-13, the run stopped with a time step too small at the first
+   trip of the upper comparator. Small capacitors on its internal nodes took
+   the run past that trip, and it then stopped at the end of the blanking,
+   where the timer ramps into its inverters. The flip is therefore still
+   priced at reltol 1e-4.
+
+2.18 Operating point in mismatch samples
+   Five of ten mismatch samples of the ratio bench stopped with no
+   operating point, the high-range run in some and the low-range run in
+   others. Gmin and source stepping failed and KLU reported a singular
+   matrix at the middle node of a low-quad T-switch. 1 TOhm from every node
+   to ground (rshunt) cleared the high-range runs, and more iterations,
+   more stepping, noopiter or a larger gmin did not clear the low-range run
+   of sample 3. The low-range run now takes its operating point in the high
+   range and swaps to the low range after 10 ns, and every sample runs.
+
+2.19 Power with the logic at transistor level
+   The power deck held the macro and the logic as kit cells in one
+   transient, so the 473 gates were solved at every step of a flip. It ran
+   past signoff's 30 minutes, and without chgtol 1e-15 it stopped at the
+   first flip with a time step too small on VDDD. The macro and the gates
+   now run as two decks at the same corner and their powers are added
+   (``tools/power.py``). The macro deck takes 61 s at tt.
 
 3. Rows still missed
 ====================

@@ -512,10 +512,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sch/gate_driver.sym} 2480 100 0 0 {name=xdrive_h0}
-C {sch/gate_driver.sym} 2480 400 0 0 {name=xdrive_h1}
-C {sch/gate_driver.sym} 2480 700 0 0 {name=xdrive_l0}
-C {sch/gate_driver.sym} 2480 1000 0 0 {name=xdrive_l1}
+C {sch/gate_driver.sym} 2480 100 0 0 {name=xdrive_h0 wg=12u wgb=16u}
+C {sch/gate_driver.sym} 2480 400 0 0 {name=xdrive_h1 wg=12u wgb=16u}
+C {sch/gate_driver.sym} 2480 700 0 0 {name=xdrive_l0 wg=2u wgb=2u}
+C {sch/gate_driver.sym} 2480 1000 0 0 {name=xdrive_l1 wg=2u wgb=2u}
 C {sg13g2_pr/sg13_hv_pmos.sym} 270 1150 0 0 {name=MPR1
 l=0.45u
 w=2u
@@ -624,4 +624,6 @@ T {Blanking timer} 600 410 0 0 0.3 0.3 {}
 T {Phase clock and flip-flops} 680 -400 0 0 0.3 0.3 {}
 T {Non-overlap} 1700 -400 0 0 0.3 0.3 {}
 T {Gate drivers, high quad above, low quad below} 2380 -250 0 0 0.3 0.3 {}
+T {130 fF of N and 260 fF of P gates in a high quad} 2560 60 0 0 0.15 0.15 {}
+T {slow edges hold the charge injected into the 0.5 pF range near 0.1%} 2560 660 0 0 0.15 0.15 {}
 T {Range select} 0 1030 0 0 0.3 0.3 {}

@@ -128,7 +128,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 440 100 0 0 {name=MPG
 l=0.45u
-w=12u
+w=wg
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -136,7 +136,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 440 400 0 0 {name=MNG
 l=0.45u
-w=6u
+w=\{wg/2\}
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -160,7 +160,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 100 0 0 {name=MPGB
 l=0.45u
-w=16u
+w=wgb
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -168,7 +168,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 400 0 0 {name=MNGB
 l=0.45u
-w=8u
+w=\{wgb/2\}
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -181,9 +181,9 @@ T {gate, drives 21u of inverters} 130 134 0 0 0.15 0.15 {}
 T {gate, drives 21u of inverters} 300 134 0 0 0.15 0.15 {}
 T {stacked N at P width} 130 434 0 0 0.15 0.15 {}
 T {stacked N at P width} 130 584 0 0 0.15 0.15 {}
-T {N gates of a high quad, 130 fF} 470 134 0 0 0.15 0.15 {}
-T {N gates of a high quad, 130 fF} 470 434 0 0 0.15 0.15 {}
+T {wg: N gates of the quad} 470 134 0 0 0.15 0.15 {}
+T {half of wg} 470 434 0 0 0.15 0.15 {}
 T {taper to the P gate driver} 640 134 0 0 0.15 0.15 {}
 T {taper to the P gate driver} 640 434 0 0 0.15 0.15 {}
-T {P gates of a high quad, 260 fF} 810 134 0 0 0.15 0.15 {}
-T {P gates of a high quad, 260 fF} 810 434 0 0 0.15 0.15 {}
+T {wgb: P gates of the quad} 810 134 0 0 0.15 0.15 {}
+T {half of wgb} 810 434 0 0 0.15 0.15 {}

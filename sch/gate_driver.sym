@@ -1,8 +1,8 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
+format="@name @pinlist @symname wg=@wg wgb=@wgb"
+template="name=x1 wg=12u wgb=16u"
 }
 V {}
 S {}
@@ -28,3 +28,4 @@ B 5 67.5 7.5 72.5 12.5 {name=GB dir=out}
 P 4 5 -50 -30 50 -30 50 30 -50 30 -50 -30 {}
 T {@symname} -50 54 0 0 0.25 0.25 {}
 T {@name} -50 -70 0 0 0.2 0.2 {}
+T {wg=@wg wgb=@wgb} -50 70 0 0 0.2 0.2 {}

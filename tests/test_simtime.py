@@ -46,6 +46,16 @@ def test_down_flips_count_too(tmp_path):
     assert simtime.run_figures(folder) == (10, 10, 5)
 
 
+def test_command_bench_counts_too(tmp_path):
+    folder = tmp_path / "power" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log.cmd").write_text("python3 tools/power.py\n")
+    (folder / "command.log").write_text("Transient timepoints = 3000\nTransient timepoints = 700\n")
+    os.utime(folder / "command.log.cmd", (1000.0, 1000.0))
+    os.utime(folder / "command.log", (1240.0, 1240.0))
+    assert simtime.table(tmp_path) == [("power", 1, 0, 3700, 240)]
+
+
 def test_table_prints_core_minutes(tmp_path, capsys):
     run_folder(tmp_path, "leakage", "fast", 90, "Transient timepoints = 100\n")
     assert simtime.main([str(tmp_path)]) == 0

@@ -5,8 +5,9 @@
 """Tabulate where the ngspice time of a signoff run goes, bench by bench.
 
 Each run folder under SPEC/BENCH/ holds the deck (run.sp) and its log
-(run.log). The run's time is the span from the deck's write to the log's
-last write, which for a one-thread ngspice run is its CPU time. Time
+(run.log), or a command's line (command.log.cmd) and its log (command.log).
+The run's time is the span from the deck's write to the log's last write,
+which for a one-thread ngspice run is its CPU time. Time
 points are the 'Transient timepoints' lines that the decks print with
 rusage after each transient, and flips are the toggle edges of the flips_*
 files that a deck writes, or its own 'flips = N' lines.
@@ -27,10 +28,17 @@ FLIPS = re.compile(r"^flips\s*=\s*([0-9.eE+-]+)", re.MULTILINE)
 #  One run folder
 # --------------------------------------------------------------------------
 
+def run_files(folder):
+    for deck, log in (("run.sp", "run.log"), ("command.log.cmd", "command.log")):
+        if (folder / deck).is_file():
+            return folder / deck, folder / log
+    return None, None
+
+
 def run_figures(folder):
-    deck, log = folder / "run.sp", folder / "run.log"
-    if not deck.is_file() or not log.is_file():
-        raise fliprate.WaveformError(f"{folder}: no run.sp and run.log")
+    deck, log = run_files(folder)
+    if deck is None or not log.is_file():
+        raise fliprate.WaveformError(f"{folder}: no run.sp and run.log, or command.log.cmd and command.log")
     text = log.read_text(errors="replace")
     seconds = max(log.stat().st_mtime - deck.stat().st_mtime, 0.0)
     points = sum(int(found) for found in POINTS.findall(text))
@@ -49,7 +57,7 @@ def run_figures(folder):
 def table(spec):
     rows = []
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
-        runs = sorted(path for path in bench.iterdir() if (path / "run.sp").is_file())
+        runs = sorted(path for path in bench.iterdir() if run_files(path)[0] is not None)
         if not runs:
             continue
         seconds = points = flips = 0
