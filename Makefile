@@ -84,9 +84,12 @@ CORE_CELLS := ota hourglass_switch tswitch capacitor_bank
 
 layout: $(BUILD)/gds/heron_core.gds
 
+# IHP's PCell library writes a module of a fixed name into the temporary
+# folder and removes it again, so two builds at once collide. Each build
+# folder gets its own.
 $(BUILD)/gds/heron_core.gds: layout/heron_core.py
-	@mkdir -p $(@D)
-	$(PYTHON_EXE) layout/heron_core.py $@
+	@mkdir -p $(@D)/tmp
+	TMPDIR=$(abspath $(@D))/tmp $(PYTHON_EXE) layout/heron_core.py $@
 
 $(BUILD)/netlist/heron_core.spice: $(CORE_CELLS:%=sch/%.sch)
 

@@ -48,7 +48,7 @@ alterparam bias_start = 2u
 alterparam bias_delay = 0
 alterparam vstart = 0.05
 reset
-tran 5n 30u 0 20n
+tran 5n 36u 0 20n
 wrdata flips_low_rail v(flip_up) v(flip_dn)
 let across = v(xdut.xcore.cha) - v(xdut.xcore.chb)
 meas tran low_rail_vc_10ns find across at=10n
@@ -59,7 +59,7 @@ meas tran low_rail_vc_first_flip find across at=$&t_before
 * output at the analog supply
 alterparam vstart = 3.2
 reset
-tran 5n 30u 0 20n
+tran 5n 36u 0 20n
 wrdata flips_high_rail v(flip_up) v(flip_dn)
 let across = v(xdut.xcore.cha) - v(xdut.xcore.chb)
 meas tran high_rail_vc_10ns find across at=10n

@@ -194,32 +194,106 @@ built yet.
 5. Blocks
 =========
 
-The macro contains nine leaf schematics (sch/), as the following table gives,
-with their current at the typical corner.
+The macro contains the drawn core heron_core and six leaf schematics (sch/),
+as the following table gives.
 
 ==================  ==========================================================
 Block               Content
 ==================  ==========================================================
 ota                 Two-stage Miller OTA, sg13_hv PMOS input pair of 200 um2 a
                     device, 10 uA tail and 80 uA second stage, 1.2 pF Miller
-                    capacitor with a 10.4 kOhm nulling resistor
+                    capacitor with a 10.4 kOhm nulling resistor (in the core)
+hourglass_switch    Two quads of the T-switch cell tswitch, whose middle node
+                    is tied to VB while open. IN-side wells on VB, plate-side
+                    wells on VDDA (in the core)
+capacitor_bank      49 units of 0.5 pF cap_cmim in a 7 x 7 common-centroid
+                    grid: 20 high, 1 low, CFIX and 27 dummies (in the core)
 comparator_hi       NMOS differential-difference preamplifier on (VOUT, VR+)
                     and (IN, VB), two gain stages, inverters
 comparator_lo       The same with PMOS pairs on (VOUT, VR-) and (IN, VB)
-flip_control        Schmitt triggers on CPH and CPL, one trigger latch for
-                    each direction, phase flip-flop, FLIP_UP and FLIP_DN
-                    toggles, 600 ns blanking timer from 1 uA on a MIM,
-                    non-overlapping drivers for the selected quad
-hourglass_switch    Two quads of T-switches whose middle nodes are tied to VB
-                    while open, IN-side wells on VB
-capacitor_bank      49 units of 0.5 pF cap_cmim in a 7 x 7 common-centroid
-                    grid: 20 high, 1 low, CFIX and 27 dummies
+flip_control        A Schmitt trigger on each of CPH and CPL, a direction
+                    arbiter, a 600 ns blanking timer from 1 uA on a MIM,
+                    toggle flip-flops for the phase, FLIP_UP and FLIP_DN, and
+                    one gate driver for each pair of switch gates, 2 um at
+                    the output for the low quad
 ladder              Eight 25 kOhm rppd units across VREF, 5 pF on each tap
 bias                Self-biased cascoded mirrors from IBIAS
 down_shifter        sg13_hv inverter on VDDD, then an sg13_lv inverter
 ==================  ==========================================================
 
-6. Verification
+The arbiter grants exactly one direction when CPH and CPL rise within 200 ps
+of each other, and CPH when both are high at the end of a blanking. The
+grant toggles the phase, toggles FLIP_UP or FLIP_DN and empties the timer
+at once, and the timer re-arms the arbiter when the blanking ends.
+
+6. Over-range and range change
+==============================
+
+Up to twice full scale no flip is lost. Above about 2.2 times full scale
+the ramp reaches the threshold before the blanking ends, so each flip fires
+at the end of the blanking and moves more than one packet, and the words
+under-read while the input lasts. The converter returns
+without a reset. The following table gives the over-range bench (high range,
+5 us frames, the input held until 18 us and then 4 uA) and the range-change
+bench (low range at 200 nA, 10 us in the high range from the middle of one
+frame to the middle of the next but one) at each corner. The typical corner
+is part of every CI sign-off run, and the slow and fast corners come from
+``make overrange`` (``signoff sim ... overrange --at scale=2,4`` and
+``range_change``) on the same revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 14 14 14
+
+   * - Figure
+     - Row
+     - tt
+     - slow
+     - fast
+   * - Flip rate at twice full scale, below iin / (C x 1 V)
+     - at most 10%
+     - @@or2_tt@@
+     - 4.1%
+     - 5.4%
+   * - Flip rate at four times full scale, below iin / (C x 1 V)
+     - printed
+     - @@or4_tt@@
+     - 10.2%
+     - 25.4%
+   * - Worst word of the second and third frames after the return to 4 uA
+     - at most 1.5 counts
+     - @@orret_tt@@
+     - 0.82 counts
+     - 0.22 counts
+   * - Words against toggle edges, both over-range runs
+     - 0 counts
+     - @@oredge_tt@@
+     - 0
+     - 0
+   * - Settled low-range words after the visit to the high range
+     - at most 1.5 counts
+     - @@rcw_tt@@
+     - 0.18 counts
+     - 0.22 counts
+   * - Words against toggle edges across both range changes
+     - 0 counts
+     - @@rcedge_tt@@
+     - 0
+     - 0
+   * - Jump of VOUT when the low quad returns
+     - printed
+     - @@rcjump_tt@@
+     - 209 mV
+     - 220 mV
+
+The low quad keeps the charge of its last phase on its floating plates while
+the high range is selected, within 0.4 mV over 10 us. When it returns, that
+charge is shared with CFIX and VOUT jumps by about 0.2 V. The loop takes the
+jump up in its next flips, and the frame of the return reads one count low.
+word_settled is low for that frame and the next, and the settled words are
+right again.
+
+7. Verification
 ===============
 
 Every row is a bench of signoff/heron.toml and is run by ``signoff run`` at
