@@ -126,6 +126,8 @@ signoff: all
 LINEARITY_RUNS := $(BUILD)/signoff/heron/spec/linearity
 
 plots:
+	@python3 -c 'import matplotlib' 2>/dev/null || \
+	  python3 -m pip install --quiet --disable-pip-version-check matplotlib
 	python3 tools/plot_linearity.py doc/linearity.png \
 	  $(foreach corner,tt slow fast,$(corner)=$(LINEARITY_RUNS)/$(corner)/post.log)
 

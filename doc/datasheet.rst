@@ -83,10 +83,12 @@ toggles of the macro have no reset.
 ==================
 
 The following table gives the characteristics at the typical corner (tt,
-3.3 V, 1.2 V, 27 C), each from the named bench on the schematics with
-estimated wire loads, as run by ``signoff sim`` and by the CI sign-off run
-of this revision. Limits are the specification's. The slow and fast corners
-are in the results table of the README.
+3.3 V, 1.2 V, 27 C), each from the named bench of the CI sign-off run of
+commit 61fe51e on a clean clone. Limits are the specification's, or the
+project's own where marked. "Extracted" marks a bench that simulated the
+drawn core heron_core as extracted from its layout, with the other blocks as
+schematics with estimated wire loads. The slow and fast corners are in the
+results tables of the README.
 
 .. list-table::
    :header-rows: 1
@@ -98,82 +100,79 @@ are in the results table of the README.
      - Bench
      - Status
    * - Flip-rate deviation from a least-squares gain through zero,
-       50 nA to 5 uA, high range
+       50 nA to 5 uA, high range, extracted
      - at most 1%
-     - 1.73%
+     - 1.79%
      - linearity
      - not met
-   * - Deviation from a mean-of-f/I gain (for reference)
-     - none
-     - 1.46%
-     - linearity
-     - printed
    * - V(IN) - VB at the 5 uA crossing
      - none
      - -7.6 mV
      - linearity
      - printed
-   * - High-range gain
+   * - High-range gain at 2 uA, extracted
      - 100 kHz/uA nominal
-     - 97.4 kHz/uA
+     - 98.0 kHz/uA
      - ratio
      - printed
-   * - Gain ratio, low over high, untrimmed
+   * - Gain ratio, low over high, untrimmed, extracted
      - 19.4 to 20.6
-     - 20.12
+     - 20.05 (19.97 to 20.07 in 10 mismatch samples)
      - ratio
      - met
    * - OTA input offset, mean and 3 sigma of 30 samples
      - within 5 mV
-     - -2.48 to +1.88 mV
+     - -2.15 to +1.69 mV
      - offset
      - met
-   * - Zero-input leakage at 70 C, low range, worst of three start points
+   * - Zero-input leakage at 70 C, low range, worst of three start points,
+       extracted
      - at most 5 pA
-     - 0.154 pA
+     - 0.41 pA
      - leakage
      - met
-   * - Zero-input leakage at 27 C
+   * - Zero-input leakage at 27 C, extracted
      - at most 0.5 pA (stretch)
-     - 0.038 pA
+     - 0.042 pA
      - leakage
-     - met
+     - met at tt, missed at fast (0.604 pA)
    * - Input-referred noise, 1 Hz to 1 kHz, .noise estimate of the
        integrating phase
      - at most 1 pA rms
-     - 0.256 pA (high), 0.177 pA (low)
+     - 0.256 pA (high), 0.176 pA (low)
      - noise
      - met
    * - Integrator loop phase margin, worse of range and switch break
      - at least 60 deg
-     - 76.1 deg (high), 86.8 deg (low)
+     - 76.6 deg (high), 86.9 deg (low)
      - stability
      - met
-   * - Words of the whole converter at +4 uA and -4 uA, 20 us frames
+   * - Words of the whole converter at +4 uA and -4 uA, 20 us frames,
+       extracted
      - at most 1.5 counts
-     - 0 counts
+     - 0 counts, every word equal to its counted toggle edges
      - convert
      - met
-   * - Power of both domains and the reference at 5 uA, logic as kit
-       cells at transistor level
+   * - Power of both domains and the reference at 5 uA, extracted core,
+       logic as kit cells at transistor level
      - at most 0.8 mW
-     - 0.478 mW
+     - 0.483 mW (analog 0.452, logic 0.011, reference 0.020)
      - power
      - met
    * - Settling after power-up with the bias 5 us late, and after release
-       from either rail
+       from either rail, extracted
      - at most 20 us
-     - 12.6 us
+     - 12.45 us
      - startup
      - met
-   * - Far-side margin when the blanking ends
+   * - Far-side margin against the ladder taps when the blanking ends
      - at least 10 mV (own row)
-     - 32 mV
+     - 43.3 mV
      - recovery
      - met
    * - Recovery after a flip to within 2 mV of the new ramp
      - at most 1 us (own row)
-     - 456 ns
+     - 203 ns
      - recovery
      - met
    * - Counts at +5 pA and -5 pA, low range, 70 C
@@ -188,8 +187,13 @@ built yet.
 .. figure:: linearity.png
 
    Deviation of each linearity point from the gain fitted through zero, at
-   tt, slow and fast (linearity bench of a CI sign-off run). The compression
-   at full scale comes from the comparator delay.
+   tt, slow and fast, extracted core (linearity bench of the CI run of
+   61fe51e). The compression at full scale comes from the comparator delay.
+
+At each high-range flip the input node IN leaves VB while the OTA slews
+VOUT onto its new ramp. The switch reconnects the flipped capacitor across
+IN and VOUT, so the sensor sees a step that the OTA removes within the
+recovery time of the table above.
 
 5. Blocks
 =========
@@ -252,44 +256,46 @@ is part of every CI sign-off run, and the slow and fast corners come from
      - fast
    * - Flip rate at twice full scale, below iin / (C x 1 V)
      - at most 10%
-     - @@or2_tt@@
+     - 4.8%
      - 4.1%
      - 5.4%
    * - Flip rate at four times full scale, below iin / (C x 1 V)
      - printed
-     - @@or4_tt@@
+     - 18.1%
      - 10.2%
      - 25.4%
    * - Worst word of the second and third frames after the return to 4 uA
      - at most 1.5 counts
-     - @@orret_tt@@
+     - 0 counts
      - 0.82 counts
      - 0.22 counts
    * - Words against toggle edges, both over-range runs
      - 0 counts
-     - @@oredge_tt@@
+     - 0
      - 0
      - 0
    * - Settled low-range words after the visit to the high range
      - at most 1.5 counts
-     - @@rcw_tt@@
+     - 0 counts
      - 0.18 counts
      - 0.22 counts
    * - Words against toggle edges across both range changes
      - 0 counts
-     - @@rcedge_tt@@
+     - 0
      - 0
      - 0
    * - Jump of VOUT when the low quad returns
      - printed
-     - @@rcjump_tt@@
+     - -18 mV
      - 209 mV
      - 220 mV
 
 The low quad keeps the charge of its last phase on its floating plates while
-the high range is selected, within 0.4 mV over 10 us. When it returns, that
-charge is shared with CFIX and VOUT jumps by about 0.2 V. The loop takes the
-jump up in its next flips, and the frame of the return reads one count low.
+the high range is selected, within 0.7 mV over 10 us. When it returns, that
+charge is shared with CFIX and VOUT jumps by up to about 0.2 V, by how much
+depends on the charge left on the plates (-18 mV at tt, 209 mV at slow,
+220 mV at fast). The loop takes the jump up in its next flips, and the frame
+of the return can read one count low.
 word_settled is low for that frame and the next, and the settled words are
 right again.
 
@@ -299,8 +305,12 @@ right again.
 Every row is a bench of signoff/heron.toml and is run by ``signoff run`` at
 the typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V,
 70 C) corners, with fixed-seed mismatch where the row asks for it. Every
-figure in this datasheet comes from the schematics with estimated wire loads
-(kit cparasitic), because the core is not drawn yet. Noise is a .noise
+bench that includes heron_afe simulates the drawn core as extracted from its
+layout (capacitance only), with the other blocks as schematics with
+estimated wire loads (kit cparasitic). The benches that take the OTA, the
+switch or the bank alone (offset, noise, stability, ota_ac, switch) run on
+their schematics. signoff/heron_core.toml judges the core's DRC, LVS and
+extraction. Noise is a .noise
 estimate of the integrating phase, since ngspice has no periodic noise
 analysis and its devices are silent in transient.
 

@@ -251,6 +251,20 @@ attempts at a row still missed are numbered as attempts.
    now run as two decks at the same corner and their powers are added
    (``tools/power.py``). The macro deck takes 61 s at tt.
 
+2.20 Start-up record too short at the slow corner
+   In the CI run of 61fe51e the start-up post step failed at slow, because
+   the record released from the upper rail held only two periodic intervals
+   after settling, where the figure needs three. The slow corner's larger
+   MIM makes the period 5.5 us. The two rail records now run 36 us in place
+   of 30 us.
+
+2.21 Layout builds of two faults at once
+   In the same run the shrunk-Miller fault was not judged, because its
+   layout build failed. The doubled-unit fault was built at the same time,
+   and IHP's PCell library writes and removes a module of a fixed name in
+   the temporary folder, so one build removed the other's file. Each layout
+   build now has a temporary folder of its own.
+
 3. Rows still missed
 ====================
 
