@@ -61,6 +61,7 @@ let worst_mismatch = 0
 let worst_return = 0
 let returned_words = 0
 let window_start = -1
+let compared = 0
 let k = 1
 while k le 6
   let tvalid = -1
@@ -75,6 +76,7 @@ while k le 6
       let inside = (edge_time ge window_start) * (edge_time lt window_end)
       let counted = floor(mean(net_edges * inside) * length(net_edges) + 0.5)
       let mismatch = abs(wordk - counted)
+      let compared = compared + 1
       if mismatch > worst_mismatch
         let worst_mismatch = mismatch
       end
@@ -90,7 +92,9 @@ while k le 6
   end
   let k = k + 1
 end
-echo "word_edge_mismatch = $&worst_mismatch"
+if compared eq 5
+  echo "word_edge_mismatch = $&worst_mismatch"
+end
 if returned_words eq 2
   echo "return_error_counts = $&worst_return"
 end

@@ -61,6 +61,7 @@ let worst_settled = 0
 let worst_mismatch = 0
 let settled_words = 0
 let window_start = -1
+let compared = 0
 let k = 1
 while k le 8
   let tvalid = -1
@@ -78,6 +79,7 @@ while k le 8
       let inside = (edge_time ge window_start) * (edge_time lt window_end)
       let counted = floor(mean(net_edges * inside) * length(net_edges) + 0.5)
       let mismatch = abs(wordk - counted)
+      let compared = compared + 1
       if mismatch > worst_mismatch
         let worst_mismatch = mismatch
       end
@@ -94,7 +96,9 @@ while k le 8
   let k = k + 1
 end
 echo "settled_words = $&settled_words"
-echo "word_edge_mismatch = $&worst_mismatch"
+if compared eq 7
+  echo "word_edge_mismatch = $&worst_mismatch"
+end
 if settled_words ge 2
   echo "settled_error_counts = $&worst_settled"
 end
