@@ -26,7 +26,7 @@ AT_TEMP  := $(if $(TEMP),--at temp=$(TEMP))
 
 .PHONY: all setup netlist logic sch tran overrange test signoff plots budget clean
 
-all: netlist logic layout extract
+all: netlist logic layout
 
 # --------------------------------------------------------------------------
 #  Python packages of the tests
@@ -80,10 +80,9 @@ $(BUILD)/logic/heron_logic_gates.spice: $(BUILD)/logic/heron_logic.json tools/ga
 PYTHON_EXE ?= python3
 CORE_CELLS := ota hourglass_switch tswitch capacitor_bank
 
-.PHONY: layout extract pex
+.PHONY: layout pex
 
 layout: $(BUILD)/gds/heron_core.gds
-extract: $(BUILD)/extracted/heron_core_merged.spice
 
 # IHP's PCell library writes a module of a fixed name into the temporary
 # folder and removes it again, so two builds at once collide. Each build
@@ -93,12 +92,6 @@ $(BUILD)/gds/heron_core.gds: layout/heron_core.py
 	TMPDIR=$(abspath $(@D))/tmp $(PYTHON_EXE) layout/heron_core.py $@
 
 $(BUILD)/netlist/heron_core.spice: $(CORE_CELLS:%=sch/%.sch)
-
-# Magic writes each finger as a transistor of its own. The benches simulate
-# the extraction with the fingers merged, which takes a quarter of the time.
-$(BUILD)/extracted/heron_core_merged.spice: $(BUILD)/gds/heron_core.gds $(BUILD)/netlist/heron_core.spice tools/merge_fingers.py
-	signoff extract signoff/heron_core.toml heron_core
-	python3 tools/merge_fingers.py $(BUILD)/extracted/heron_core.spice $@
 
 pex: layout $(BUILD)/netlist/heron_core.spice
 	signoff run signoff/heron_core.toml

@@ -22,11 +22,7 @@
 .include logic.inc
 aframe   [vl vl vl vl vl vl vl vl vl vl vl vl vl vl vh vl vh vl vl] [dfc18 dfc17 dfc16 dfc15 dfc14 dfc13 dfc12 dfc11 dfc10 dfc9 dfc8 dfc7 dfc6 dfc5 dfc4 dfc3 dfc2 dfc1 dfc0] tologic
 
-* The logic's A devices make XSPICE hold trtol at 1, and with that step
-* control trapezoidal integration converts as gear does in a quarter fewer
-* steps. Decks without A devices keep gear, because trap stops there with a
-* time step too small at the first flip.
-.options method=trap reltol=1e-4 klu
+.options method=gear reltol=1e-4 klu
 * Latches of the flip control and the kit's cells leave the operating point
 * unsolved in some mismatch samples without a path to ground. 1 TOhm on
 * every node draws at most a few pA, far below the currents measured here.
