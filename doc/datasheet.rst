@@ -84,7 +84,7 @@ toggles of the macro have no reset.
 
 The following table gives the characteristics at the typical corner (tt,
 3.3 V, 1.2 V, 27 C), each from the named bench of the CI sign-off run of
-commit 61fe51e on a clean clone. Limits are the specification's, or the
+commit b9c60a2 on a clean clone. Limits are the specification's, or the
 project's own where marked. "Extracted" marks a bench that simulated the
 drawn core heron_core as extracted from its layout, with the other blocks as
 schematics with estimated wire loads. The slow and fast corners are in the

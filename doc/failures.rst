@@ -231,7 +231,8 @@ attempts at a row still missed are numbered as attempts.
    trip of the upper comparator. Small capacitors on its internal nodes took
    the run past that trip, and it then stopped at the end of the blanking,
    where the timer ramps into its inverters. The flip is therefore still
-   priced at reltol 1e-4.
+   priced at reltol 1e-4. The run was a convert deck, where XSPICE holds
+   trtol at 1 (2.22), so the trtol test never reached its step control.
 
 2.18 Operating point in mismatch samples
    Five of ten mismatch samples of the ratio bench stopped with no
@@ -265,8 +266,36 @@ attempts at a row still missed are numbered as attempts.
    the temporary folder, so one build removed the other's file. Each layout
    build now has a temporary folder of its own.
 
-3. Rows still missed
-====================
+2.22 Step control with co-simulated logic
+   In a deck with XSPICE A devices ngspice sets trtol to 1 before the
+   transient and says so in the log ("Reducing trtol to 1 for xspice 'A'
+   devices"). Only the variable xtrtol sets another value. The convert,
+   over-range and range-change decks have therefore always run at trtol 1.
+   With xtrtol 7 the convert deck at tt stopped with a time step too small
+   just before the first trip of the upper comparator, as the decks without
+   logic do when chgtol is left at 1e-14. The co-simulation decks keep
+   trtol 1.
+
+2.23 Looser tolerances in whole benches
+   Six-microsecond convert runs with two flips passed with several looser
+   settings, and the whole benches at tt then failed with them. With
+   reltol 1e-3 and chgtol 1e-16, ratio, convert, startup and linearity
+   stopped with a time step too small (ratio at 1.69 us, convert at 7.1 us,
+   startup at 7.4 us, linearity at 21 us). With trap, trtol 7 and chgtol
+   1e-15, ratio, startup, linearity and deadzone stopped the same way, and
+   with trap and trtol 1 in the decks without logic, ratio, linearity and
+   margin50 did. One femtofarad from every node to ground (cshunt) moved
+   the second flip of a run by 7 ns, and an ideal supply in place of the
+   0.5 Ohm source did not clear a stop. Backward Euler (maxord 1) with
+   xtrtol 7 ran the 6 us convert deck without a stop, in 9,964 time points
+   against 3,763 with gear at trtol 1, so the stops come with the
+   second-order formulas and a longer step. In the convert deck, where the
+   clock's breakpoints and trtol 1 hold the step, trap gave the same words
+   at +-4 uA (tt) as gear in 23% fewer time points, but it stopped at the
+   slow corner (3.6).
+
+3. Rows and budgets still missed
+================================
 
 3.1 Linearity, attempt 1 (first-cut comparators)
    The first-cut comparators take 24 ns (upper) and 35 ns (lower) from the
@@ -301,3 +330,41 @@ attempts at a row still missed are numbered as attempts.
    The comparator bench went back to its first form with them, because the
    slope runs of the redesign expect the shorter release of its comparators
    and stop on the first-cut ones.
+
+3.4 Simulation budget, attempt 1 (runs positioned near a threshold)
+   A sign-off of 931865b spent about 420 core-minutes in ngspice. Runs were
+   then positioned near a threshold by a current, the ratio took one
+   current in each range, the maximum step became a hundredth of a period,
+   the clock and reset lost their capacitors, and the power row was split
+   into two decks (heron-current simulation time, section 3). The CI run of
+   61fe51e, now with the extracted core, spent 392 core-minutes, and a flip
+   still cost about 1,750 time points against the plan's 250.
+
+3.5 Simulation budget, attempt 2 (looser step control)
+   Reltol 1e-3, trap and xtrtol 7 were tried on whole benches at tt (2.22
+   and 2.23). Each stopped at least one converter deck with a time step
+   too small, so the tolerances stayed as they were.
+
+3.6 Simulation budget, attempt 3 (merged fingers, trap with the logic)
+   Magic writes every finger of the core as a transistor of its own, 231 in
+   all. A script of 7caef20 merged the parallel fingers into 56 devices with
+   m set and dropped 10 shorted dummies, and signoff simulated that netlist
+   as the core's given extraction. A time point then took 30% less time,
+   with the flip times of a 6 us convert run within 15 ps. The three
+   co-simulation decks also took trap. The sign-off run of 7caef20 on
+   8 cores spent 204 core-minutes in the benches that finished, and it
+   failed. At slow, both convert runs (trap) stopped with a time step too
+   small at 7.7 us, and the linearity run (gear, merged core) at 2.75 us.
+   The leakage run at 27 C had not finished after 30 minutes, where the
+   same run on Magic's netlist took about a minute in the CI run of
+   61fe51e. The power command failed too, because ``tools/power.py`` reads
+   the flattened Magic netlist, which a given extraction replaces. Both
+   changes were reverted in f7d90ce, and the CI run of b9c60a2 spent 403
+   core-minutes. The step control of these decks fails
+   on small changes of the netlist or of the integration method, so the
+   next attempt has to find why the Newton iterations fail at every step
+   size at the upper comparator's trip and at the end of the blanking,
+   before the flip can be made cheaper. A trap for invalid floating-point
+   operations stopped in ngspice's start-up code, before any device was
+   evaluated, so it could not show whether the models return a NaN there.
+

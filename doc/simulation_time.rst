@@ -19,7 +19,7 @@ prices a flip at 250 time steps.
 ===========
 
 The following table gives each bench's runs, flips, time points (accepted
-and rejected) and time, from the CI run on a clean clone of 61fe51e on
+and rejected) and time, from the CI run on a clean clone of b9c60a2 on
 8 cores, as ``tools/simtime.py`` printed it at the end of ``.ci/run``. A
 run's time is the span from its deck's write to its log's last write, which
 for a one-thread run on a loaded machine is an upper bound of its CPU time.
@@ -41,49 +41,49 @@ transient, or print no rusage) or count no flips.
      - -
      - -
      - -
-     - 13.6
+     - 3.0
    * - ``convert``
      - 6
      - 196
-     - 344606
-     - 1758
-     - 115.6
+     - 344,606
+     - 1,758
+     - 127.2
    * - ``deadzone``
      - 3
      - 6
-     - 21241
-     - 3540
-     - 12.4
+     - 21,241
+     - 3,540
+     - 14.9
    * - ``flip_control``
      - 3
      - -
      - -
      - -
-     - 7.8
+     - 9.5
    * - ``leakage``
      - 6
      - -
      - -
      - -
-     - 9.0
+     - 9.1
    * - ``linearity``
      - 3
      - 63
-     - 108161
-     - 1717
-     - 48.9
+     - 108,161
+     - 1,717
+     - 40.4
    * - ``margin50``
      - 10
      - 20
      - -
      - -
-     - 12.9
+     - 11.8
    * - ``noise``
      - 2
      - -
      - -
      - -
-     - 0.2
+     - 0.1
    * - ``offset``
      - 30
      - -
@@ -95,37 +95,37 @@ transient, or print no rusage) or count no flips.
      - -
      - -
      - -
-     - 0.5
+     - 0.3
    * - ``overrange``
      - 2
      - 58
-     - 87895
-     - 1515
-     - 30.0
+     - 87,895
+     - 1,515
+     - 32.5
    * - ``power``
      - 1
      - -
-     - 3043
+     - 3,043
      - -
-     - 7.7
+     - 7.5
    * - ``range_change``
      - 1
      - 12
-     - 22185
-     - 1849
-     - 7.4
+     - 22,185
+     - 1,849
+     - 8.3
    * - ``ratio``
      - 13
      - 85
-     - 124237
-     - 1462
-     - 54.0
+     - 124,237
+     - 1,462
+     - 48.6
    * - ``recovery``
      - 3
      - -
      - -
      - -
-     - 7.3
+     - 10.0
    * - ``stability``
      - 6
      - -
@@ -134,24 +134,29 @@ transient, or print no rusage) or count no flips.
      - 0.5
    * - ``startup``
      - 3
-     - 136
+     - 143
      - -
      - -
-     - 64.1
+     - 79.2
    * - Total
      -
      -
      -
      -
-     - 392.1
+     - 403.2
 
-The whole of ``.ci/run`` took 64 minutes on 8 cores. The total is 392 core-minutes against the budget of
-150, so on a 2-core machine the run would take over three hours. The
-faults and the drawn core's configuration add about 4 minutes. The converter
-benches take 90% of it, and their flips cost 1,460 to 1,850 time points each
-against the 250 of the plan. The budget stays open, and the next step is the
-flip itself (section 3). A later revision lengthened the two rail records of
-the start-up bench from 30 us to 36 us, which adds about 9 core-minutes.
+The whole of ``.ci/run`` took 66 minutes on 8 cores. The faults, which the
+table leaves out, added about 10 core-minutes (three ratio runs of about 3
+minutes each), and the drawn core's configuration less than one. The total
+is 403 core-minutes against the budget of 150, so on a 2-core machine the
+run would take over three hours. The converter benches take 90% of it, and
+their flips cost 1,460 to 1,850 time points each against the 250 of the
+plan. The comparator bench fell from 13.6 to 3.0 core-minutes with its
+longer maximum step. With the merged core and trapezoidal integration of
+section 3, the benches that finished in the sign-off run of 7caef20 spent
+204 core-minutes, but converter runs stopped at the slow corner, and both
+changes were reverted. The budget stays open after three attempts
+(heron-current failures, sections 3.4 to 3.6).
 
 3. Where a flip's time goes
 ===========================
@@ -160,8 +165,24 @@ A flip costs about 1,800 time points at tt with gear, reltol 1e-4 and KLU
 (a 16 us run at 4 uA with six flips took 10,729). About 530 fall in the
 first 5 ns after a comparator trips, about 480 between 10 ns and 1 us, and
 about 390 on the ramp. The count was the same with the flat flip control of
-the first landing and with the flip control from cells, so the flip control
-does not set it at these tolerances.
+the first landing and with the flip control from cells.
+
+A 6 us convert run at tt with every node saved shows where the first
+4 ns go. The steps there are 3 to 20 ps long, and the nodes that bend most
+at each step are those of the flip control (the Schmitt trigger on CPH,
+the arbiter, the toggle flip-flops, the gate drivers and the timer's
+Schmitt trigger), one after another, followed by the switch gates. The
+timer's discharge takes 8 ns and its inverters and Schmitt trigger switch
+slowly, and the end of the blanking, where the timer ramps through the
+same inverters, takes about 250 time points.
+
+The convert, over-range and range-change decks hold XSPICE A devices, and
+ngspice then sets trtol to 1 whatever the deck asks for. The decks without
+logic reach the same step control through chgtol 1e-15 at trtol 7. In
+both, looser settings pass short runs and stop whole benches with a time
+step too small, at the upper comparator's trip or at the end of the
+blanking, where a node of high gain (the comparator's output stage, the
+timer's inverters) is driven slowly.
 
 The following changes were made or tried, each checked against the flip
 count and rate of a known run. The failure notes give each in full.
@@ -186,11 +207,25 @@ count and rate of a known run. The failure notes give each in full.
        simulator's least step above what a flip needs
    * - Macro and logic gates in two decks for the power row
      - The gates are no longer solved at every step of a flip
-   * - trtol 20, itl4 30, maximum step 100 ns
-     - Less than 3% fewer time points
-   * - trap in place of gear
-     - 20% fewer time points, rate within 0.01%; not adopted yet
+   * - trtol 20, itl4 30, maximum step 100 ns, on the convert deck
+     - Less than 3% fewer time points; XSPICE held trtol at 1 there
    * - reltol 1e-3 or chgtol 1e-13
      - The run stops with a time step too small at the first trip of the
        upper comparator, and with capacitors on its internal nodes at the
        end of the blanking
+   * - xtrtol 7 on the convert deck
+     - The run stops at the first trip of the upper comparator
+   * - reltol 1e-3 and chgtol 1e-16, or trap, on whole benches at tt
+     - ratio, startup, linearity and convert or deadzone stop with a time
+       step too small
+   * - Parallel fingers of the extracted core merged, 231 transistors
+       to 56
+     - 30% less time a time point, flip times within 15 ps at tt; the
+       linearity run stops at slow and a leakage run at slow does not end
+       within 30 minutes; reverted
+   * - trap in the three co-simulation decks
+     - Same words at tt in 23% fewer time points; both convert runs stop
+       at slow; reverted
+   * - Comparator bench with a 0.5 ns maximum step in place of 0.1 ns
+     - A fifth of the time points, delays within 0.05 ns and trips within
+       5 uV at tt; kept

@@ -46,10 +46,8 @@ layout/heron_core.py with IHP's PCells. The logic `heron_logic` is in rtl/.
 
 The tables give every row with the bench that made its figure and the
 netlist it was judged on. The figures are from `bash .ci/run` on a clean
-clone of 61fe51e (2026-12-20), at tt (3.3 V, 27 C), slow (ss, 3.0 V, 0 C)
-and fast (ff, 3.6 V, 70 C), except the slow start-up figure, which is from
-`signoff sim signoff/heron.toml startup --corner slow` on the final
-revision, whose rail records are 6 us longer. "Extracted" means that the bench simulated
+clone of b9c60a2 (2026-12-20), at tt (3.3 V, 27 C), slow (ss, 3.0 V, 0 C)
+and fast (ff, 3.6 V, 70 C). "Extracted" means that the bench simulated
 heron_core as extracted from its layout, with the other blocks as
 schematics with estimated wire loads. Rows that are not met, or whose part
 is not built, are listed in signoff/pending with their reason.
@@ -91,7 +89,7 @@ project's own follow.
 | Blanking | 450 to 900 ns | 622 ns | 624 ns | 614 ns | flip_control |
 | One flip counted in each race case, 0, 50 and 200 ps, both orders | 1 | 1 | 1 | 1 | flip_control |
 | Comparator delay at 0.5 mV/ns, upper and lower | at most 5 ns | 23.8, 34.9 ns | 24.3, 37.5 ns | 23.7, 32.2 ns | comparator (unmet, pending) |
-| Comparator trip against the ladder, upper and lower | within 10 mV | 0.33, 0.15 mV | 0.23, -0.03 mV | 0.50, 0.51 mV | comparator |
+| Comparator trip against the ladder, upper and lower | within 10 mV | 0.33, 0.14 mV | 0.22, -0.04 mV | 0.51, 0.51 mV | comparator |
 | Comparator offset, mean and 3 sigma of 30 samples, upper and lower | within 10 mV | -8.5 to +8.1, -9.0 to +8.2 mV | | | comparator |
 | OTA gain and GBW, both ranges | at least 80 dB, 8 MHz | 92.9 dB, 10.4 MHz | 93.8 dB, 10.0 MHz | 91.5 dB, 10.5 MHz | stability |
 | OTA slew, recovery, overshoot | 3 V/us, 1 us, 20 mV | 6.46 V/us, 302 ns, 2.5 mV | 6.01 V/us, 197 ns, 1.5 mV | 6.97 V/us, 348 ns, 5.2 mV | ota_ac |
@@ -117,9 +115,12 @@ of wiring (8.6 fF and 10.3 fF extracted).
 ## Simulation time
 
 A sign-off run is budgeted at 150 core-minutes of ngspice. The CI run of
-61fe51e took 392 core-minutes and 64 minutes on 8 cores, because a flip
+b9c60a2 took 403 core-minutes and 66 minutes on 8 cores, because a flip
 still costs about 1,750 time points against the plan's 250. On a 2-core
-machine it would not finish within CI's two hours. The table of runs,
+machine it would not finish within CI's two hours. With the extracted
+core's parallel fingers merged and trapezoidal integration, the benches
+that finished in one sign-off run spent 204 core-minutes, but converter
+runs stopped at the slow corner, so both were reverted. The table of runs,
 flips, time points and minutes for each bench, and what was done and tried
 to make a flip cheaper, are in heron-current simulation time, sections 2
 and 3. `.ci/run` prints the same table at its end.
