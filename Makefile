@@ -24,7 +24,8 @@ RANGE_hi := 1
 RANGE_lo := 0
 AT_TEMP  := $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all setup netlist logic sch tran overrange test signoff plots budget clean
+.PHONY: all setup netlist logic sch tran overrange test signoff plots budget clean \
+        model model-records flow datasheet
 
 all: netlist logic layout
 
@@ -115,6 +116,48 @@ overrange: all
 	  signoff sim $(CONFIG) range_change --corner $$corner \
 	    --out $(BUILD)/range_change/$$corner || exit 1; \
 	done
+
+# --------------------------------------------------------------------------
+#  Real-number model
+# --------------------------------------------------------------------------
+# make model fits the model at one corner from its block simulations and
+# compares it with the transistors. make model-records runs the long
+# records from the fitted values of the last signoff run, or of make model
+# where signoff has not run.
+
+SIGNOFF_RUN  := $(BUILD)/signoff/heron/spec
+MODEL_BLOCKS  = $(firstword $(wildcard $(SIGNOFF_RUN)/model/$(1)/blocks.json) \
+                $(BUILD)/model/$(1)/spec/model/$(1)/blocks.json)
+
+model: all
+	signoff sim $(CONFIG) model --corner $(CORNER) --out $(BUILD)/model/$(CORNER)
+
+model-records:
+	python3 tools/model_records.py --out $(BUILD)/model/records \
+	  $(foreach corner,tt slow fast,$(corner)=$(call MODEL_BLOCKS,$(corner)))
+
+# --------------------------------------------------------------------------
+#  Stock OpenROAD flow of heron_logic
+# --------------------------------------------------------------------------
+# Outputs stay in build/flow. Every run starts the flow afresh.
+
+flow:
+	python3 tools/flow.py
+
+# --------------------------------------------------------------------------
+#  Datasheet
+# --------------------------------------------------------------------------
+# The results tables and plots come from the last signoff run and the
+# model records. RUN names that run in the tables.
+
+RUN ?= signoff run of $(shell git rev-parse --short HEAD 2>/dev/null || echo this tree)
+
+datasheet: model-records
+	@python3 -c 'import matplotlib' 2>/dev/null || \
+	  python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	python3 tools/datasheet.py --run "$(RUN)" --signoff $(BUILD)/signoff \
+	  --records $(BUILD)/model/records --template doc/datasheet.in.rst \
+	  --out doc/datasheet.rst --plots doc
 
 test: setup all
 	python3 -m pytest -q tests

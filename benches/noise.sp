@@ -62,6 +62,8 @@ ldc    vo     in     1e12
 .control
 op
 noise v(vo) iin dec 50 1 1k
+setplot noise1
+wrdata noise_density inoise_spectrum
 setplot noise2
 let in_rms = 1e12*inoise_total
 echo "in_rms_pa = $&in_rms"

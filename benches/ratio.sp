@@ -23,7 +23,7 @@
 * point is always taken in the high range, and the low-range run swaps to
 * its range after 10 ns, because the operating point in the low range
 * fails in some mismatch samples.
-.save flip_up flip_dn vout in
+.save flip_up flip_dn vout in xdut.vb
 .control
 set wr_singlescale
 set wr_vecnames
@@ -57,6 +57,22 @@ while k lt 2
   tran 5n $&stop 0 $&longest
   rusage tranpoints trantime
   wrdata flips_$&k v(flip_up) v(flip_dn)
+
+  * excursion of IN at the flips, peak and width at half the peak
+  meas tran in_rest find v(xdut.vb) at=$&tpos
+  meas tran in_high max v(in) from=$&tpos
+  meas tran in_low min v(in) from=$&tpos
+  let in_mv = (in_high - in_rest) * 1000
+  if in_rest - in_low > in_high - in_rest
+    let in_mv = (in_low - in_rest) * 1000
+  end
+  let in_away = abs(v(in) - in_rest)
+  let in_half = abs(in_mv) / 2000
+  meas tran in_leave when in_away=$&in_half rise=1 from=$&tpos
+  meas tran in_back when in_away=$&in_half fall=1 from=$&tpos
+  let in_wide_ns = (in_back - in_leave) * 1e9
+  echo "in_excursion_mv_$&k = $&in_mv"
+  echo "in_excursion_ns_$&k = $&in_wide_ns"
   let k = k + 1
 end
 .endc

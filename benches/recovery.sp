@@ -90,6 +90,19 @@ while k lt 4
     let kick_mv = (vb_low - vb_before) * 1000
   end
 
+  * excursion of IN at the flip, peak and width at half the peak
+  meas tran in_high max v(in) from=$&t_trigger to=$&t_armed
+  meas tran in_low min v(in) from=$&t_trigger to=$&t_armed
+  let in_mv = (in_high - vb_before) * 1000
+  if vb_before - in_low > in_high - vb_before
+    let in_mv = (in_low - vb_before) * 1000
+  end
+  let in_away = abs(v(in) - vb_before)
+  let in_half = abs(in_mv) / 2000
+  meas tran in_leave when in_away=$&in_half rise=1 from=$&t_trigger to=$&t_armed
+  meas tran in_back when in_away=$&in_half fall=last from=$&t_trigger to=$&t_armed
+  let in_wide_ns = (in_back - in_leave) * 1e9
+
   * settling onto the new ramp
   let t_fit1 = t_trigger + 1.2u
   let t_fit2 = t_trigger + 1.6u
@@ -103,6 +116,8 @@ while k lt 4
   echo "blanking_ns_$&k = $&blank_ns"
   echo "vb_kick_mv_$&k = $&kick_mv"
   echo "recovery_ns_$&k = $&recovery_ns"
+  echo "in_excursion_mv_$&k = $&in_mv"
+  echo "in_excursion_ns_$&k = $&in_wide_ns"
   if margin_mv < worst_margin * 1000
     let worst_margin = margin_mv / 1000
   end

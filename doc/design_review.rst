@@ -65,9 +65,10 @@ bench or test that covers it.
      - A zero-input current of a few fA gives equal words and an infinite
        dynamic range.
      - serious
-     - The model bench records 100 words with seeded noise and prints a
-       single-flip bound where fewer than two words differ.
-     - model bench, not built yet (listed in ``signoff/pending``)
+     - The model bench sweeps the zero-input current from zero to one count
+       a word and reports the lowest figure. A sweep in which no word
+       differs fails, and no single-flip bound is printed.
+     - ``model`` (``dr_db`` at every corner) and the model's tests
    * - R7
      - With VDDA at 0 V the junctions clamp both plates, so a capacitor
        charged to a supply cannot be held before the supplies rise.
@@ -86,7 +87,7 @@ bench or test that covers it.
      - At the slow corner the dynamic range has 0.1 dB of margin.
      - margin
      - None within a 0.5 pF range and 100 ms words.
-     - model bench, not built yet
+     - ``model`` (``dr_db``, and ``packet_lo_growth_pct`` held at slow)
 
 2. Second review of the plan
 ============================
@@ -130,7 +131,7 @@ table gives each, with what was done.
      - serious
      - The model bench sweeps its zero-input current from zero to one count a
        word at each corner and reports the lowest figure.
-     - model bench, not built yet (the rule is in its pending row)
+     - ``model`` (``dr_db``), and the model's tests at half a count a word
    * - S4
      - No planned run puts the assembled extracted core into the linearity
        and ratio benches, so wiring between bank and switch is never seen.
@@ -172,8 +173,9 @@ run that now covers it.
        or leaves the extracted ratio at 20, so nothing is caught.
      - serious
      - The fault patches the bank schematic and the layout script together.
-     - fault ``doubled_low_unit`` (reruns ``ratio``). The model figure it
-       must also move is not built yet
+     - faults ``doubled_low_unit`` (reruns ``ratio``) and
+       ``doubled_low_unit_model`` (reruns ``model``, whose dynamic range
+       falls by about 6 dB)
    * - V3
      - At 2,000 time steps a flip the locked convert rows alone cost about
        90 core-minutes.
@@ -196,7 +198,8 @@ run that now covers it.
        low-range packet fails it.
      - serious
      - The low-range plate wiring is kept short in the drawn core.
-     - extraction of ``heron_core``. The model row is not built yet
+     - extraction of ``heron_core``, and the project's row
+       ``packet_lo_growth`` (``model``, at slow)
    * - L1
      - The start-up figure accepts any periodic train, so a comparator stuck
        high passes as settled.

@@ -294,6 +294,81 @@ attempts at a row still missed are numbered as attempts.
    at +-4 uA (tt) as gear in 23% fewer time points, but it stopped at the
    slow corner (3.6).
 
+2.24 Model event loop at the blanking end
+   The first cut of heron_model compared the end of the blanking with the
+   present time exactly. The simulator keeps time in femtoseconds, so the
+   wait to the blanking end could round to a time a fraction of a
+   femtosecond short, and the loop waited for zero time again and again at
+   that instant (flip_rate_tb at 2 uA, high range). The blanking end is now
+   compared with a femtosecond of tolerance.
+
+2.25 Parameter names in the model
+   A string case statement that matched the names of the model's
+   parameters set the wrong variable in Icarus 13 and printed an operand
+   width error (in a test of two names, b=5 set a). The names are matched
+   with an if chain on a plain string variable, and the model's tests check
+   the rate of each range and the range of a doubled low-range capacitance.
+
+2.26 Range change in the last cycle of a frame
+   The logic bench (seed 7) found a word flagged settled whose flips were
+   all made in the other range, and the word two frames later held
+   unsettled one frame too long. The range comparison made at the clock
+   edge that ends a frame was credited to the next frame, while word_range
+   took the new range at that same edge. The frame that ends now includes
+   that comparison, and the change flag of the new frame starts clear.
+
+2.27 Pin access on the platform's routing tracks
+   The first flow run of heron_logic took 30 minutes, 13.5 of them in pin
+   access before global routing. The platform's track script puts Metal1 on
+   0.48 um and Metal2 on 0.42 um, the other way round from the pitches of
+   the tech LEF, so the tracks miss the cells' pins. The flow's MAKE_TRACKS
+   and FASTROUTE_TCL now name tracks on the LEF's pitches with a layer
+   adjustment of 0.3, and a run takes 4 to 5 minutes on a quiet machine.
+
+2.28 Clock root over the fanout limit
+   With 100 um between clock buffers the tree drove all 16 leaf buffers from
+   its root, against the library's fanout limit of 8. The three flow rows
+   still passed, and the derated check of slews, loads and fanouts showed
+   it. 50 um between buffers adds a level of branch buffers and clears it.
+
+2.29 Hold margin at the fast corner
+   With the flow's hold margin of 0.1 ns the derated hold slack at the fast
+   corner came out at 0.059 ns. The flow repairs hold without the derate and
+   with the platform's Liberty (revision 0.1.3, against the kit's 0.1.4 that
+   the final timing reads). A margin of 0.2 ns gives 0.170 ns.
+
+2.30 Model capacitance from bench gate edges
+   Flipping the core with bench gate sources (1 ns edges through 200 Ohm)
+   gave 10.174 pF for the high range at tt, and the transistor rates came
+   out 0.6% above the model's. The converter's own gate drivers inject a
+   different charge. The capacitance deck now triggers the real flip
+   control with a bench pulse, which gives 10.118 pF and rates within
+   0.11%.
+
+2.31 Alternating high-range periods
+   Successive high-range periods alternate by 0.31% at 50 nA and 0.26% at
+   2 uA, because the landing ratios after an up and a down flip differ
+   (0.918 and 0.913 at tt) with all 20 units' bottom plates on one side.
+   The model bench times the high-range rates over two periods, and the
+   capacitance deck averages a flip in each direction.
+
+2.32 Low-range start of the model's rate runs
+   Swapping to the low range after the operating point, as the ratio bench
+   does, flipped twice at the start and left the first period 2.7% short.
+   The model's rate runs take the operating point in the low range.
+
+2.33 Cost of the delay deck
+   With the biased core as the gate load, one ramp slope took 578 s. The
+   core's OTA is left unbiased there, with IN and VOUT held at the centre,
+   which brings a slope to 50 to 90 s. At 2 mV/us the bench ramp stayed
+   above the trip past the blanking and the loop flipped again, so the
+   ramp returns to the centre 200 ns after the crossing.
+
+2.34 Noise operating point at the fast corner
+   The low-range operating point of the model's noise deck failed at fast
+   with a time step too small. A nodeset of IN, VOUT and the plates at
+   1.25 V fixed it, with the tt values unchanged.
+
 3. Rows and budgets still missed
 ================================
 

@@ -24,9 +24,11 @@ module heron_frame #(
     logic             range_last;
     logic             changed_now;
     logic             changed_before;
+    logic             changed_frame;
     logic [1:0]       frames_done;
 
-    assign frame_end = (cycle + 1'b1 >= frame_cycles);
+    assign frame_end     = (cycle + 1'b1 >= frame_cycles);
+    assign changed_frame = changed_now || (range_hi != range_last);
 
     // Frame timer
     always_ff @(posedge clk or negedge rst_n) begin
@@ -54,8 +56,8 @@ module heron_frame #(
                 count_at_frame <= count_next;
                 word           <= count_next - count_at_frame;
                 word_range     <= range_hi;
-                word_settled   <= (frames_done == 2'd2) && !changed_now && !changed_before;
-                changed_before <= changed_now;
+                word_settled   <= (frames_done == 2'd2) && !changed_frame && !changed_before;
+                changed_before <= changed_frame;
                 if (frames_done != 2'd2)
                     frames_done <= frames_done + 1'b1;
             end
@@ -70,7 +72,7 @@ module heron_frame #(
         end else begin
             range_last <= range_hi;
             if (frame_end)
-                changed_now <= (range_hi != range_last);
+                changed_now <= 1'b0;
             else if (range_hi != range_last)
                 changed_now <= 1'b1;
         end
