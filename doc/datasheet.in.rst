@@ -139,9 +139,9 @@ bench (low range at 100 nA).
 .. results:: input
 
 After the step, VOUT - V(IN) is back within 2 mV of its new ramp within the
-recovery time of the project's rows. The mean input voltage stays at VB,
-and the charge that the step draws from the sensor capacitance is returned
-within the same recovery, so it does not enter the count.
+recovery time of the project's rows. Because IN returns to VB, the charge
+that the step draws from the sensor capacitance is given back, and the
+words hold to the applied charge (the convert rows).
 
 6. Model
 ========

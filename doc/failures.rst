@@ -369,6 +369,22 @@ attempts at a row still missed are numbered as attempts.
    with a time step too small. A nodeset of IN, VOUT and the plates at
    1.25 V fixed it, with the tt values unchanged.
 
+2.35 Model bench under the doubled low unit
+   In the CI run of 292c6b1 the fault doubled_low_unit_model gave no
+   dynamic range, so signoff counted an error and not a catch. The model's
+   leakage deck held its calibration to 1 pF of low-range feedback within
+   30%, and the doubled unit gives 1.52 pF. The rate runs were also
+   positioned and timed for the nominal capacitances, so by its stop time
+   the run at 5 nA would have ended before its second flip. The leakage
+   calibration is
+   now held to the feedback that the capacitance deck measured in the same
+   run, and the rate runs take the measured capacitances. A configuration
+   with the model bench, the dynamic range row and this fault alone
+   (``signoff run ... --only faults``) then caught it at every corner, with
+   119.92, 119.11 and 120.82 dB against 125.91, 125.10 and 126.81 dB
+   unpatched (tt, slow, fast), and the agreement of the unpatched runs at
+   0.30, 0.29 and 0.66%.
+
 3. Rows and budgets still missed
 ================================
 

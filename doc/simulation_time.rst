@@ -158,6 +158,14 @@ section 3, the benches that finished in the sign-off run of 7caef20 spent
 changes were reverted. The budget stays open after three attempts
 (heron-current failures, sections 3.4 to 3.6).
 
+The CI run of 292c6b1 added the model bench, the logic bench, the reset
+test and the flow. It took 85 minutes on 8 cores, and the table that
+``.ci/run`` printed came to 451 core-minutes. The model bench took 47 of
+them, about 15 for each corner, almost all in its block simulations and
+its ten transistor flips a corner (Icarus takes under a minute). The flow
+took 5, and the two Icarus benches took seconds. The faults took 16
+minutes of the run.
+
 3. Where a flip's time goes
 ===========================
 

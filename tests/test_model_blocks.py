@@ -167,7 +167,7 @@ def test_leakage_of_known_currents():
     for index, leak in enumerate([0.2e-12, -0.1e-12, 0.5e-12]):
         found[f"slope_zero_{index}"] = leak / feedback
         found[f"slope_known_{index}"] = (leak + 2e-12) / feedback
-    mean, currents = model_blocks.leakage(found, 1.1)
+    mean, currents = model_blocks.leakage(found, 1.1e-12)
     assert currents == pytest.approx([0.2e-12, -0.1e-12, 0.5e-12])
     assert mean == pytest.approx(0.2e-12)
 
@@ -176,7 +176,19 @@ def test_leakage_off_calibration_fails():
     found = {f"slope_{kind}_{index}": value for index in range(3)
              for kind, value in (("zero", 0.0), ("known", 1.0))}
     with pytest.raises(model_blocks.BlockError, match="calibrates"):
-        model_blocks.leakage(found, 1.0)
+        model_blocks.leakage(found, 1.0e-12)
+
+
+def test_leakage_follows_measured_feedback():
+    # A doubled low unit gives 1.5 pF, which must calibrate, not fail
+    found = {}
+    for index in range(3):
+        found[f"slope_zero_{index}"] = 0.1e-12 / 1.5e-12
+        found[f"slope_known_{index}"] = 2.1e-12 / 1.5e-12
+    mean, _ = model_blocks.leakage(found, 1.5e-12)
+    assert mean == pytest.approx(0.1e-12)
+    with pytest.raises(model_blocks.BlockError, match="calibrates"):
+        model_blocks.leakage(found, 1.0e-12)
 
 
 def test_noise_must_be_positive():
@@ -263,7 +275,7 @@ def test_json_keys(monkeypatch, tmp_path):
               "rates": {"hi_50n": 4.9e3, "hi_2u": 1.95e5, "lo_5n": 9.8e3, "lo_200n": 3.9e5}}
     monkeypatch.setattr(model_blocks, "environment", lambda: ({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n",
                                                                "SIGNOFF_DIR": str(tmp_path),
-                                                               "SIGNOFF_CORNER": "tt"}, 1.2, 1.0))
+                                                               "SIGNOFF_CORNER": "tt"}, 1.2))
     monkeypatch.setattr(model_blocks, "measure", lambda *arguments: (result, {"trip": 1.0}))
     output = tmp_path / "blocks.json"
     assert model_blocks.main([str(output)]) == 0

@@ -21,6 +21,7 @@ DECKS = ROOT / "benches" / "model"
 LEAVES = ["ladder", "bias", "comparator_hi", "comparator_lo", "flip_control", "down_shifter"]
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
 TRIP_LINE = re.compile(r"^\.param trip_hi=\S+ trip_lo=\S+$", re.MULTILINE)
+CAPACITANCE_LINE = re.compile(r"^\.param c_hi_run=\S+ c_lo_run=\S+ c_fix_run=\S+$", re.MULTILINE)
 LOG_ERROR = re.compile(r"^\s*error\b|failed!|aborted|timestep too small|no such vector",
                        re.IGNORECASE | re.MULTILINE)
 
@@ -153,14 +154,16 @@ def delays(found, count):
     return [row[0] for row in rows], [row[1] for row in rows], [row[2] for row in rows]
 
 
-def leakage(found, mim_scale, count=3):
+def leakage(found, feedback, count=3):
     """Mean zero-input current of the start points, each calibrated by the
-    known current, in A and positive when it counts up."""
+    known current, in A and positive when it counts up. Each calibration
+    must agree with the low-range feedback that the capacitance deck gave
+    within 30%."""
     currents = []
     for index in range(count):
         zero, known = found[f"slope_zero_{index}"], found[f"slope_known_{index}"]
         per_amp = (known - zero) / CALIBRATION_CURRENT
-        if per_amp <= 0 or abs(1 / per_amp - 1e-12 * mim_scale) > 0.3e-12 * mim_scale:
+        if per_amp <= 0 or abs(1 / per_amp - feedback) > 0.3 * feedback:
             feedback = 1e12 / per_amp if per_amp else math.inf
             raise BlockError(f"leakage: start {index} calibrates to {feedback:.3g} pF of feedback")
         currents.append(zero / per_amp)
@@ -201,19 +204,18 @@ def flip_rate(path, expected, threshold):
 def environment():
     try:
         names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
-                 "SIGNOFF_VDDL", "SIGNOFF_MIM_SCALE")
+                 "SIGNOFF_VDDL")
         settings = {name: os.environ[name] for name in names}
     except KeyError as missing:
         raise BlockError(f"{missing.args[0]} is not set; run this through signoff") from None
     try:
         vddl = float(settings["SIGNOFF_VDDL"])
-        mim_scale = float(settings["SIGNOFF_MIM_SCALE"])
     except ValueError:
-        raise BlockError("SIGNOFF_VDDL and SIGNOFF_MIM_SCALE must be numbers") from None
-    return settings, vddl, mim_scale
+        raise BlockError("SIGNOFF_VDDL must be a number") from None
+    return settings, vddl
 
 
-def measure(header, netlist, folder, vddl, mim_scale):
+def measure(header, netlist, folder, vddl):
     leaves = [ROOT / "build" / "netlist" / f"{leaf}.spice" for leaf in LEAVES]
     for path in [header, netlist, *leaves]:
         if not path.is_file():
@@ -250,14 +252,17 @@ def measure(header, netlist, folder, vddl, mim_scale):
     # Zero-input current
     log, cpu["leakage"] = simulate("leakage", deck("leakage", header, cells), folder)
     names = [f"{stem}_{index}" for index in range(3) for stem in ("slope_zero", "slope_known")]
-    result["ileak"], _ = leakage(values(log, names, "leakage"), mim_scale)
+    result["ileak"], _ = leakage(values(log, names, "leakage"), result["c_lo"] + result["c_fix"])
 
     # Noise
     log, cpu["noise"] = simulate("noise", deck("noise", header, cells), folder)
     result.update(noise(values(log, ["noise_0", "noise_1"], "noise")))
 
     # Transistor flip rates
-    log, cpu["rates"] = simulate("rates", deck("rates", header, cells), folder)
+    capacitance_line = (f".param c_hi_run={result['c_hi']:.6e} c_lo_run={result['c_lo']:.6e} "
+                        f"c_fix_run={result['c_fix']:.6e}")
+    log, cpu["rates"] = simulate("rates", deck("rates", header, cells, [(CAPACITANCE_LINE, capacitance_line)]),
+                                 folder)
     names = [f"flips_expected_{index}" for index in range(len(RATE_POINTS))]
     expected = values(log, names, "rates")
     result["rates"] = {
@@ -274,9 +279,9 @@ def main(argv=None):
         return 2
     output = Path(argv[0])
     try:
-        settings, vddl, mim_scale = environment()
+        settings, vddl = environment()
         result, cpu = measure(Path(settings["SIGNOFF_HEADER"]), Path(settings["SIGNOFF_NETLIST"]),
-                              Path(settings["SIGNOFF_DIR"]), vddl, mim_scale)
+                              Path(settings["SIGNOFF_DIR"]), vddl)
     except (BlockError, OSError) as error:
         print(f"model_blocks: {error}", file=sys.stderr)
         return 1

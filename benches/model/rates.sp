@@ -10,7 +10,12 @@
 .include ../start_state.inc
 
 .param iin=2u rng=1 vstart=1.25
-.csparam mim_value={mim_scale}
+* Replaced by the capacitances that the capacitance deck measured, so that
+* the runs are positioned and timed for the core as it is.
+.param c_hi_run=10p c_lo_run=0.5p c_fix_run=0.5p
+.csparam c_hi_run={c_hi_run}
+.csparam c_lo_run={c_lo_run}
+.csparam c_fix_run={c_fix_run}
 .options method=gear reltol=1e-4 klu chgtol=1e-15
 * Latches of the flip control and the kit's cells leave the operating point
 * unsolved in some mismatch samples without a path to ground. 1 TOhm on
@@ -49,8 +54,8 @@ while k lt 4
   let range = ranges[k]
   let position = 1u + 4u * range
   let flips = 2 + range
-  let flipped = (0.5p + 9.5p * range) * mim_value
-  let feedback = flipped + 0.5p * mim_value
+  let flipped = c_lo_run + (c_hi_run - c_lo_run) * range
+  let feedback = flipped + c_fix_run
   let period = flipped / current
   let tpos = travel * feedback / position
   let stop = tpos + 0.2 * feedback / current + (flips - 0.7) * period
