@@ -25,7 +25,7 @@ RANGE_lo := 0
 AT_TEMP  := $(if $(TEMP),--at temp=$(TEMP))
 
 .PHONY: all setup netlist logic sch tran overrange test signoff plots budget clean \
-        model model-records flow datasheet
+        model model-records flow datasheet negative schematics
 
 all: netlist logic layout
 
@@ -51,6 +51,13 @@ $(BUILD)/netlist/%.spice: sch/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(abspath $(@D)) -N $(@F) $<
 	@test -s $@
+
+# The comparators and the flip-control cells are written by the scripts in
+# tools/schematics from their device tables; the schematics are committed.
+schematics:
+	python3 tools/schematics/comparator_hi.py
+	python3 tools/schematics/comparator_lo.py
+	python3 tools/schematics/flip_control.py
 
 # --------------------------------------------------------------------------
 #  Logic for co-simulation and for transistor-level power
@@ -116,6 +123,25 @@ overrange: all
 	  signoff sim $(CONFIG) range_change --corner $$corner \
 	    --out $(BUILD)/range_change/$$corner || exit 1; \
 	done
+
+# Negative transfer at every corner, the linearity runs with every current
+# turned round; the table goes into doc/negative_transfer.rst
+NEGATIVE := $(BUILD)/negative
+NEGATIVE_POINTS := 50e-9 100e-9 200e-9 500e-9 1e-6 2e-6 5e-6
+
+negative: all
+	for corner in tt slow fast; do \
+	  signoff sim $(CONFIG) linearity --corner $$corner --at polarity=-1 --samples 0 \
+	    --out $(NEGATIVE)/$$corner || exit 1; \
+	  runs=$(NEGATIVE)/$$corner/spec/linearity/$$corner; index=0; points=; \
+	  for current in $(NEGATIVE_POINTS); do \
+	    points="$$points -$$current=$$runs/flips_$$index"; index=$$((index + 1)); \
+	  done; \
+	  python3 tools/gainfit.py linearity --opposite=5e-6=$$runs/flips_7 -- $$points \
+	    > $(NEGATIVE)/$$corner.txt || exit 1; \
+	done
+	python3 tools/transfer_table.py --run "$(RUN)" --out doc/negative_transfer.rst \
+	  $(foreach corner,tt slow fast,$(corner)=$(NEGATIVE)/$(corner).txt)
 
 # --------------------------------------------------------------------------
 #  Real-number model

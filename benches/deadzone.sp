@@ -6,7 +6,7 @@
 .include ../spice/heron_afe.spice
 .include supplies.inc
 .include fixture.inc
-.include start_state.inc
+.include start_state_held.inc
 
 .param rng=0 vstart=1.25 inject=5p
 

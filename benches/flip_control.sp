@@ -10,7 +10,7 @@ flip_control -- triggers, arbitration, blanking, gate drive and counts into the 
 
 .param slow=0 tsup=0.5u tramp=2u tbias=7.5u vb=1.25
 .save v(vdda) v(cph) v(cpl) v(flip_up) v(flip_dn) v(xfc.phase) v(xfc.armed)
-+     v(sh0) v(sh0b) v(sh1) v(sh1b) v(sl0) v(sl0b) v(sl1) v(sl1b)
++     v(sh0) v(sh0b) v(sh1) v(sh1b) v(sl0) v(sl0b) v(sl1) v(sl1b) i(vdda)
 
 * --------------------------------------------------------------------------
 *  Flip control, switch and capacitor bank
@@ -24,6 +24,16 @@ xcb cha chb cla clb in vo 0 capacitor_bank
 cup    flip_up 0 20f
 cdown  flip_dn 0 20f
 crange range   0 20f
+
+* Gate-line wiring of the drawn core, from its extraction
+csh0   sh0  0 54.6f
+csh0b  sh0b 0 68.8f
+csh1   sh1  0 55.0f
+csh1b  sh1b 0 69.2f
+csl0   sl0  0 77.3f
+csl0b  sl0b 0 99.9f
+csl1   sl1  0 96.2f
+csl1b  sl1b 0 79.0f
 
 * --------------------------------------------------------------------------
 *  Supplies, bias and the analog nodes, all ramped together
@@ -45,8 +55,8 @@ iibn  0 ibn pwl(0 0 {tbias} 0 {tbias+10n} 1u)
 * Fast cases use 1 ns edges. The race cases raise CPH and CPL for 100 ns
 * each, CPH first by 0, 50 and 200 ps and then CPL first by 50 and 200 ps.
 * The slow case swaps them for a 0.5 V/us ramp with a 20 MHz ripple of
-* 0.1 V peak to peak, from 30% to 70% of the supply, across both trip
-* points of the input Schmitt trigger.
+* 0.1 V peak to peak, from 30% to 70% of the supply, across the switching
+* point of the trigger latch.
 .param fast={vdd*(1-slow)}
 vcph  cph_a 0 pwl(0 0 5u 0 5.001u {fast} 5.1u {fast} 5.101u 0
 +                 10u 0 10.001u {fast} 10.1u {fast} 10.101u 0
@@ -175,6 +185,25 @@ echo "delay_ns = $&delay_worst"
 echo "gap_ns = $&gap_least"
 echo "gap_max_ns = $&gap_most"
 
+* Time points of the single up flip, from 1 ns before CPH to 100 ns after
+* the rearm, and of the first 100 ns of it
+let flip_window = (time ge in_hi - 1n) * (time le blank_stop + 100n)
+let flip_points = floor(0.5 + mean(flip_window) * length(time))
+let trigger_window = (time ge in_hi - 1n) * (time le in_hi + 100n)
+let trigger_points = floor(0.5 + mean(trigger_window) * length(time))
+let run_points = length(time)
+echo "flip_points = $&flip_points"
+echo "trigger_points = $&trigger_points"
+echo "run_points = $&run_points"
+
+* Supply current while armed and idle, and averaged over a whole flip
+meas tran idle_current avg i(vdda) from=11.0u to=11.7u
+meas tran flip_current avg i(vdda) from=9.9u to=10.9u
+let idle_ua = -idle_current * 1e6
+let flip_ua = -flip_current * 1e6
+echo "idle_ua = $&idle_ua"
+echo "flip_ua = $&flip_ua"
+
 * --------------------------------------------------------------------------
 *  Slow CPH edge with ripple, bias present from the start
 * --------------------------------------------------------------------------
@@ -183,8 +212,8 @@ alterparam tsup = 0.1u
 alterparam tramp = 0.5u
 alterparam tbias = 0.05u
 reset
-* The Schmitt snap on a slow input converges only with short steps and a
-* tighter charge tolerance.
+* The latch snaps on a slow input and converges only with short steps and
+* a tighter charge tolerance.
 option chgtol=1e-16
 tran 0.1n 4u 0 1n uic
 

@@ -15,17 +15,20 @@
 .include sensor.inc
 .include start_state.inc
 
-* Small logic nodes in the flip control need a tight charge tolerance, or
-* the step control misses the Schmitt trigger snapping at a slow crossing.
-.options method=gear reltol=1e-4 klu chgtol=1e-15
+* The comparators' clamped stages swing on a few fF. A looser charge
+* tolerance hides them from the step control, and Newton then fails on a
+* step that holds a whole comparator edge.
+.options method=gear reltol=1e-4 klu chgtol=1e-16
 * Latches of the flip control and the kit's cells leave the operating point
 * unsolved in some mismatch samples without a path to ground. 1 TOhm on
 * every node draws at most a few pA, far below the currents measured here.
 .options rshunt=1e12
-.param iin=50n rng=1 vstart=1.25
+.param iin=50n rng=1 vstart=1.25 full_only=0
+.csparam full_scale_only={full_only}
 .csparam mim_value={mim_scale}
 
 .save vout in xdut.cph xdut.cpl xdut.xflip.armed xdut.vrp xdut.vrm xdut.vb
++ xdut.xcmphi.p1l xdut.xcmphi.p1r xdut.xcmplo.p1l xdut.xcmplo.p1r
 .control
 let currents = vector(4)
 let currents[0] = 50n
@@ -38,11 +41,13 @@ let stops[1] = 11u
 let stops[2] = 3.2u
 let stops[3] = 3.2u
 
-* Results that outlive each run, in the constant plot
+* Results that outlive each run, in the constant plot. With full_only=1
+* only the two full-scale runs are made, for the mismatch samples.
 let worst_margin = 1
+let worst_load = 1
 let worst_recovery = 0
 let complete = 1
-let k = 0
+let k = 2 * full_scale_only
 while k lt 4
   let current = currents[k]
   let slow_ramp = abs(current) lt 1u
@@ -61,14 +66,18 @@ while k lt 4
   let u = v(vout) - v(in)
   let t_trigger = -1
   let t_armed = -1
+  * The far comparator's first-stage differential, positive away from its
+  * trip, lead current included
   if current > 0
     meas tran t_trigger when v(xdut.cph)=1.65 rise=1
     let far = v(xdut.vrm) - v(xdut.vb)
     let side = 1
+    let far_load = v(xdut.xcmplo.p1r) - v(xdut.xcmplo.p1l)
   else
     meas tran t_trigger when v(xdut.cpl)=1.65 rise=1
     let far = v(xdut.vrp) - v(xdut.vb)
     let side = -1
+    let far_load = v(xdut.xcmphi.p1l) - v(xdut.xcmphi.p1r)
   end
   meas tran t_armed when v(xdut.xflip.armed)=1.65 rise=1 from=$&t_trigger
   if t_trigger < quiet | t_armed < t_trigger
@@ -78,6 +87,8 @@ while k lt 4
   meas tran u_armed find u at=$&t_armed
   meas tran far_armed find far at=$&t_armed
   let margin_mv = side * (u_armed - far_armed) * 1000
+  meas tran load_armed find far_load at=$&t_armed
+  let load_mv = load_armed * 1000
   let blank_ns = (t_armed - t_trigger) * 1e9
 
   * VB kick during the blanking
@@ -113,6 +124,7 @@ while k lt 4
   let recovery_ns = (t_settled - t_trigger) * 1e9
 
   echo "far_margin_mv_$&k = $&margin_mv"
+  echo "far_load_mv_$&k = $&load_mv"
   echo "blanking_ns_$&k = $&blank_ns"
   echo "vb_kick_mv_$&k = $&kick_mv"
   echo "recovery_ns_$&k = $&recovery_ns"
@@ -120,6 +132,9 @@ while k lt 4
   echo "in_excursion_ns_$&k = $&in_wide_ns"
   if margin_mv < worst_margin * 1000
     let worst_margin = margin_mv / 1000
+  end
+  if load_mv < worst_load * 1000
+    let worst_load = load_mv / 1000
   end
   if recovery_ns > worst_recovery
     let worst_recovery = recovery_ns
@@ -130,7 +145,9 @@ end
 * A run without its flip leaves the worst figures unprinted.
 if complete eq 1
   let far_margin = worst_margin * 1000
+  let worst_load_mv = worst_load * 1000
   echo "far_margin_mv = $&far_margin"
+  echo "far_load_mv = $&worst_load_mv"
   echo "recovery_ns = $&worst_recovery"
 end
 .endc

@@ -201,13 +201,20 @@ hourglass_switch    Two quads of the T-switch cell tswitch, whose middle node
 capacitor_bank      49 units of 0.5 pF cap_cmim in a 7 x 7 common-centroid
                     grid: 20 high, 1 low, CFIX and 27 dummies (in the core)
 comparator_hi       NMOS differential-difference preamplifier on (VOUT, VR+)
-                    and (IN, VB), two gain stages, inverters
-comparator_lo       The same with PMOS pairs on (VOUT, VR-) and (IN, VB)
-flip_control        A Schmitt trigger on each of CPH and CPL, a direction
-                    arbiter, a 600 ns blanking timer from 1 uA on a MIM,
-                    toggle flip-flops for the phase, FLIP_UP and FLIP_DN, and
-                    one gate driver for each pair of switch gates, 2 um at
-                    the output for the low quad
+                    and (IN, VB) into 64 kOhm rppd loads, a lead input (a
+                    0.3 pF MIM from VOUT into a common-gate device on one
+                    load), two gain stages, a diode-clamped stage with a
+                    cross-coupled pair, and a comparison node held by a
+                    300 kOhm rhigh feedback across its first inverter
+comparator_lo       The same with PMOS pairs on (VOUT, VR-) and (IN, VB),
+                    40 kOhm loads and a 0.27 pF lead
+flip_control        A direction arbiter whose two latches take CPH and CPL
+                    while armed, a 600 ns blanking timer (a MIM ramp into a
+                    differential pair with a switched reference), toggle
+                    flip-flops for the phase, FLIP_UP and FLIP_DN, and one
+                    gate driver for each pair of switch gates, whose make is
+                    slowed by a long device, 2 um at the output for the low
+                    quad
 ladder              Eight 25 kOhm rppd units across VREF, 5 pF on each tap
 bias                Self-biased cascoded mirrors from IBIAS
 down_shifter        sg13_hv inverter on VDDD, then an sg13_lv inverter
@@ -217,6 +224,14 @@ The arbiter grants exactly one direction when CPH and CPL rise within 200 ps
 of each other, and CPH when both are high at the end of a blanking. The
 grant toggles the phase, toggles FLIP_UP or FLIP_DN and empties the timer
 at once, and the timer re-arms the arbiter when the blanking ends.
+
+The lead input makes each comparator trip early by its capacitance over the
+input pair's transconductance times the ramp slope, about 5 ns, which takes
+most of the preamplifier's fixed lag out of the packet. The lead current
+saturates at about five times the full-scale slope, so the fast slew of
+VOUT after a flip can trip the far comparator only briefly inside the
+blanking, and the arbiter ignores it there. Its residual lag, with the flip
+control, is in the project's rows.
 
 8. Over-range and range change
 ==============================
@@ -288,6 +303,16 @@ of the return can read one count low.
 word_settled is low for that frame and the next, and the settled words are
 right again.
 
+A reversal of the input inside one blanking is not lossless at any level.
+After an up flip the output lands about 48 mV inside the lower edge, and if
+the input has turned to -5 uA, VOUT - V(IN) passes the lower threshold
+within about 100 ns. The down flip then waits for the end of the blanking
+and moves about 1.5 packets for one count, so about half a count is lost.
+Any reversal larger than about 0.8 uA within one blanking loses part of a
+count. The row reversal_loss of section 4 measures the loss for +5 uA
+turned to -5 uA about 50 ns after an up flip, from VOUT - V(IN) where the
+switch breaks.
+
 9. Verification
 ===============
 
@@ -302,6 +327,11 @@ their schematics. signoff/heron_core.toml judges the core's DRC, LVS and
 extraction. Noise is a .noise
 estimate of the integrating phase, since ngspice has no periodic noise
 analysis and its devices are silent in transient.
+
+The negative transfer, the linearity runs with every current turned round
+from -50 nA to -5 uA, is recorded at every corner by ``make negative`` in
+heron-current negative transfer. Every sign-off run holds the -5 uA point
+of the linearity bench to the gain fitted to the positive points.
 
 Rows not yet met and parts not yet built are listed in signoff/pending with
 their reasons. The design failures met so far are in the failure notes of the

@@ -227,3 +227,75 @@ run that now covers it.
      - As V3.
      - as V3
 
+
+4. Review of revision 3, the loop delay taken out
+=================================================
+
+Revision 3 of the plan takes the fixed loop delay out of the comparators
+and the flip path and puts a lead input on each comparator. It was reviewed
+by reading and by hand calculation against the measured delays of the
+first cut, and the table gives each finding with the run that now covers
+it. M1 is the finding of the review of the landing that the revision
+answers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A lead capacitor on the first-stage load node adds its own
+       capacitance there and cancels its advance, a net lag at slow.
+     - serious
+     - The lead MIM drives the source of a common-gate device whose drain
+       feeds the load node. The advance is held to 3 to 7 ns.
+     - ``comparator`` (``cmp_hi_advance_ns``, ``cmp_lo_advance_ns``) and
+       ``flip_path`` (lag with and without the lead), every corner
+   * - T2
+     - Moving the lead plate at the end of the blanking pulls the load node
+       and fires the far comparator at every blanking end.
+     - serious
+     - The plate never moves. The lead stays on the load node through the
+       blanking, and the latches ignore the comparators while blanked.
+     - ``recovery`` (far-side margin at 50 nA and 5 uA, both signs),
+       ``margin50`` (10 mismatch samples) and ``comparator``
+       (``cmp_*_far_late_frac``)
+   * - T3
+     - The delay table did not add up to the loop budget.
+     - minor
+     - The residual fixed lag of a flip, comparator and flip control, is
+       at most 7 ns.
+     - rows ``residual_lag_hi`` and ``residual_lag_lo`` (``flip_path``,
+       every corner and 10 mismatch samples)
+   * - T4
+     - A reversal of the input inside one blanking moves 1.49 packets for
+       one count.
+     - minor
+     - The loss is measured and stated in the datasheet.
+     - row ``reversal_loss`` (``reversal``, every corner)
+   * - T5
+     - The non-overlap of the gate drive is 0.93 ns with the drawn
+       gate-line loads.
+     - minor
+     - The make device of each driver is slowed by a long transistor, so
+       only the make is delayed.
+     - ``flip_control`` (``gap_ns`` with the extracted gate-line loads,
+       every corner)
+   * - T6
+     - Removing the two named clusters of time points still leaves about
+       650 points a flip.
+     - minor
+     - The flip path loses stages, and a flip is budgeted at 450 points.
+     - the simulation-time table of ``.ci/run``
+   * - M1
+     - The converter stops with a time step too small at the comparators'
+       comparison node and at the blanking timer, and a flip costs about
+       1,750 points.
+     - serious
+     - Bounded gain on the comparison node, real capacitance on the
+       clamped stage, and a timer that trips through a differential pair.
+     - ``flip_path`` and every converter bench of the sign-off run

@@ -116,6 +116,94 @@ attempts at a row still missed are numbered as attempts.
    takes its output widths as parameters, and the low quad's drivers are
    2 um, which gives 20.05 at tt.
 
+1.16 Comparison node of the comparators
+   The stage deck ``flip_path`` (bias, ladder, both comparators, flip
+   control and switch, VOUT forced through each threshold) with reltol
+   1e-3, chgtol 1e-14 and KLU stopped 26 ns after the first upper crossing
+   with the first-cut comparators::
+
+      doAnalyses: TRAN:  Timestep too small; time = 1.42612e-06,
+      timestep = 6.25e-21: trouble with node "ibias"
+
+   and without KLU at the same time with ``trouble with node
+   "xladder.top1"``. The comparison node DEC stood at 1.17 V, half-way
+   through its swing. The redesigned comparators first kept a comparison
+   node of about 4 fF driven by about 2.5 uA (SUM in the upper comparator,
+   DX in the lower), and the same deck stopped at the same place::
+
+      doAnalyses: TRAN:  Timestep too small; time = 1.4525e-06,
+      timestep = 6.25e-21: trouble with node "ibias"
+
+   The stop also came with ideal comparator outputs, with 0.2 ns and 1 ns
+   maximum steps it did not, and itl4 of 100 or trtol of 1 did not help.
+   The step was still 5 ns when SUM began to rise, because at chgtol 1e-14
+   the truncation error control does not see nodes of a few fF, and once
+   Newton failed on a step that held the whole edge it failed at every
+   shorter step too. The linearity deck at the decks' own settings (reltol
+   1e-4, chgtol 1e-15) stopped the same way at the first crossing at
+   50 nA, where the step was 200 ns::
+
+      doAnalyses: TRAN:  Timestep too small; time = 2.09066e-05,
+      timestep = 2.5e-19: trouble with node "vdda"
+
+   A 300 kOhm resistor from SUM to ground let that run through but
+   slowed the upper comparator to 18 ns. The comparison nodes now carry a
+   300 kOhm rhigh feedback resistor across the first inverter, which bounds
+   their gain and holds them near the inverter threshold, and the clamped
+   stage carries a 0.6/1 MOS capacitor on each side, so that its swing is
+   seen by the step control before the edge. The low-range ratio run at
+   100 nA, which had stopped at 4.9 us, then ran three flips (4,121 time
+   points). 30 fF on every later node had doubled the fixed lag to 20 ns,
+   and 10 fF on the clamped stage gave 11 ns. The feedback keeps the first
+   inverter at its threshold, which costs about 7 uA in the upper and
+   10 uA in the lower comparator at tt. At reltol 1e-3 or chgtol 1e-14 the
+   flip path still stops, see section 3.
+
+1.17 Regenerative output stages of the comparators
+   A cross-coupled load with a loop gain above one latched far from the
+   trip and gave 28 to 42 ns of delay, because the latched side creeps
+   over tens of mV before it snaps. A switched 0.5 uA feedback at the
+   lower comparator's DX snapped cleanly but stopped a mismatch sample at
+   the snap (``Timestep too small; time = 1.09592e-06 ... trouble with
+   node "ibp"``). Both comparators now use a diode-clamped stage with a
+   cross-coupled pair at 0.5 to 0.8 of the diode, which does not latch.
+
+1.18 Lead node of the lower comparator
+   With the common-gate PMOS of the lead on its own source as bulk, its
+   source fell to 0 V after the 1 V slew of a flip, and at 0.3 uA it took
+   600 ns to recover, so the next crossing came early by up to 13 ns. The
+   bulk is on VDDA and the branch runs at 0.5 uA, which recovers in about
+   350 ns.
+
+1.19 Offset of the faster lower comparator
+   In the lower comparator, input pairs of 40/0.5 um with 8/0.5 um in the
+   second stage gave 11.8 to 12.5 mV of trip offset at 3 sigma against
+   10 mV, with the input pairs, the second stage and the third stage's
+   NMOS loads as the largest terms. The pairs are now 56/0.7 um and the
+   later stages were enlarged.
+
+1.20 Blanking timer of the flip control
+   Cross-coupled hysteresis loads in the timer's comparator stopped the
+   timer bench at its trip (``time = 2.24204e-06 ... trouble with node
+   "ibn"``), and a weak bias-detect node coupled into IBN and did the same
+   (``time = 7.24528e-07``). The hysteresis now switches the reference tap,
+   and the detect node was removed. A ramp into a low-threshold inverter
+   drew 7.7 uA while armed, because the pair output reaches only about
+   1.8 V, so the pair drives a 0.25 uA mirror load with a keeper.
+
+1.21 Grants of the new arbiter
+   With the arbiter's latches held by the armed signal alone, every race
+   case flipped twice, because the grant ended before the latch was reset.
+   Armed now falls only after the blanking latch has set. An edge-enable
+   latch in front of the arbiter jumped to the wrong state within a 20 ns
+   step at reltol 1e-3 and was removed.
+
+1.22 Non-overlap with the drawn gate lines
+   With NAND3 drivers and the extracted gate-line loads (55 to 100 fF a
+   line) the least gap was 0.81 ns at fast. A 3/3 um device in the make
+   path of each driver delays only the make, which gives 1.24 to 1.70 ns
+   (``flip_control``, tt, slow and fast).
+
 2. Benches and tools
 ====================
 
@@ -384,6 +472,26 @@ attempts at a row still missed are numbered as attempts.
    119.92, 119.11 and 120.82 dB against 125.91, 125.10 and 126.81 dB
    unpatched (tt, slow, fast), and the agreement of the unpatched runs at
    0.30, 0.29 and 0.66%.
+
+2.36 Start of the converter decks
+   The operating point held VOUT at vstart with an initial condition, so
+   the OTA sat saturated, and on release VOUT and IN jumped by up to 0.5 V
+   within 2 ns. The first-cut comparators were too slow to fire on it, but
+   the new upper comparator did at 39 ns, and in the low range the loop had
+   to move VOUT by about 1.8 V to restore IN, which threw it out of the
+   window during the first blanking. A bench switch now holds VOUT at
+   vstart - 1.25 V above IN through the operating point and opens 1 ns
+   after the start, and the timer starts part charged in a blanking. IN
+   then stays within 13 mV of VB at the start.
+
+2.37 Stage deck approach of the thresholds
+   The first form of ``flip_path`` lifted VOUT by 0.49 V in 20 ns to 10 mV
+   inside a threshold. The lead saturated and tripped both comparators up
+   to 184 ns before the crossing. VOUT now reaches the start of each ramp
+   at 2 V/us, 40 mV inside the threshold, and waits 300 ns. A bank on the
+   forced output also dumped each packet into the sources and chattered
+   the comparators, so the deck loads the switch with the extracted gate
+   lines alone.
 
 3. Rows and budgets still missed
 ================================

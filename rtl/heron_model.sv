@@ -120,6 +120,21 @@ module heron_model (
         return up ? delay_hi_table[table_points-1] : delay_lo_table[table_points-1];
     endfunction
 
+    // A lead input can bring the switch edge before the crossing, so a
+    // negative loop delay moves the wake-up ahead of the crossing and a
+    // positive one is waited out after it.
+    function automatic real early(input real slope, input bit up);
+        real delay;
+        delay = loop_delay(slope, up);
+        return delay < 0.0 ? delay : 0.0;
+    endfunction
+
+    function automatic real late(input real slope, input bit up);
+        real delay;
+        delay = loop_delay(slope, up);
+        return delay > 0.0 ? delay : 0.0;
+    endfunction
+
     // Brings u up to the present time. The current is piecewise constant,
     // so the ramp is exact.
     task automatic advance();
@@ -336,10 +351,10 @@ module heron_model (
                 t_next = t_blank;
             end else if (slope > 0.0) begin
                 target = CROSS_UP;
-                t_next = now() + (threshold_up() - u) / slope;
+                t_next = now() + (threshold_up() - u) / slope + early(slope, 1);
             end else if (slope < 0.0) begin
                 target = CROSS_DOWN;
-                t_next = now() + (threshold_down() - u) / slope;
+                t_next = now() + (threshold_down() - u) / slope + early(slope, 0);
             end
             if (noisy && t_noise < t_next) begin
                 target = NOISE_STEP;
@@ -359,11 +374,11 @@ module heron_model (
             if (timed_out)
                 case (target)
                     CROSS_UP: begin
-                        #(loop_delay(slope, 1) * 1.0e9);
+                        #(late(slope, 1) * 1.0e9);
                         flip(1);
                     end
                     CROSS_DOWN: begin
-                        #(loop_delay(slope, 0) * 1.0e9);
+                        #(late(slope, 0) * 1.0e9);
                         flip(0);
                     end
                     NOISE_STEP: step_noise();

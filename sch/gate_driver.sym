@@ -7,25 +7,28 @@ template="name=x1 wg=12u wgb=16u"
 V {}
 S {}
 E {}
-L 4 -30 -30 -30 -50 {}
-T {VDDA} -40 -26 0 0 0.2 0.2 {}
-B 5 -32.5 -52.5 -27.5 -47.5 {name=VDDA dir=inout}
-L 4 -30 30 -30 50 {}
-T {VSSA} -40 14 0 0 0.2 0.2 {}
-B 5 -32.5 47.5 -27.5 52.5 {name=VSSA dir=inout}
-L 4 -70 -10 -50 -10 {}
-T {ON} -46 -16 0 0 0.2 0.2 {}
-B 5 -72.5 -12.5 -67.5 -7.5 {name=ON dir=in}
-L 4 -70 10 -50 10 {}
-T {EN} -46 4 0 0 0.2 0.2 {}
-B 5 -72.5 7.5 -67.5 12.5 {name=EN dir=in}
-L 4 50 -10 70 -10 {}
-T {G} 46 -16 0 1 0.2 0.2 {}
-B 5 67.5 -12.5 72.5 -7.5 {name=G dir=out}
-L 4 50 10 70 10 {}
-T {GB} 46 4 0 1 0.2 0.2 {}
-B 5 67.5 7.5 72.5 12.5 {name=GB dir=out}
-P 4 5 -50 -30 50 -30 50 30 -50 30 -50 -30 {}
-T {@symname} -50 54 0 0 0.25 0.25 {}
-T {@name} -50 -70 0 0 0.2 0.2 {}
-T {wg=@wg wgb=@wgb} -50 70 0 0 0.2 0.2 {}
+L 4 -50 -40 -50 -60 {}
+T {VDDA} -60 -36 0 0 0.2 0.2 {}
+B 5 -52.5 -62.5 -47.5 -57.5 {name=VDDA dir=inout}
+L 4 -50 40 -50 60 {}
+T {VSSA} -60 24 0 0 0.2 0.2 {}
+B 5 -52.5 57.5 -47.5 62.5 {name=VSSA dir=inout}
+L 4 -90 -20 -70 -20 {}
+T {ON} -66 -26 0 0 0.2 0.2 {}
+B 5 -92.5 -22.5 -87.5 -17.5 {name=ON dir=in}
+L 4 -90 0 -70 0 {}
+T {EN} -66 -6 0 0 0.2 0.2 {}
+B 5 -92.5 -2.5 -87.5 2.5 {name=EN dir=in}
+L 4 -90 20 -70 20 {}
+T {OFF} -66 14 0 0 0.2 0.2 {}
+B 5 -92.5 17.5 -87.5 22.5 {name=OFF dir=in}
+L 4 70 -20 90 -20 {}
+T {G} 66 -26 0 1 0.2 0.2 {}
+B 5 87.5 -22.5 92.5 -17.5 {name=G dir=out}
+L 4 70 0 90 0 {}
+T {GB} 66 -6 0 1 0.2 0.2 {}
+B 5 87.5 -2.5 92.5 2.5 {name=GB dir=out}
+P 4 5 -70 -40 70 -40 70 40 -70 40 -70 -40 {}
+T {@symname} -70 64 0 0 0.25 0.25 {}
+T {@name} -70 -80 0 0 0.2 0.2 {}
+T {wg=@wg wgb=@wgb} -70 80 0 0 0.2 0.2 {}

@@ -1,5 +1,5 @@
 # ==========================================================================
-#  test_gainfit.py -- range ratio from one point in each range
+#  test_gainfit.py -- range ratio and linearity fits from flip trains
 # ==========================================================================
 
 import sys
@@ -76,3 +76,45 @@ def test_single_point_with_a_garbled_file_fails(tmp_path):
     low = point(tmp_path, "low.txt", 100e-9, 2e12)
     garbled = HERE / "cases" / "garbled_toggles.txt"
     assert gainfit.main(["ratio", f"2e-6={garbled}", "--low", low]) == 1
+
+
+# --------------------------------------------------------------------------
+#  Linearity with a point of the other sign
+# --------------------------------------------------------------------------
+
+def down_point(tmp_path, name, current, gain, count=3):
+    period = 1 / (abs(current) * gain)
+    return f"{current}={train(tmp_path / name, down_times=periodic(2e-6, period, count))}"
+
+
+def positive_points(tmp_path):
+    return [point(tmp_path, f"p{k}.txt", current, 1e11) for k, current in enumerate([50e-9, 500e-9, 5e-6])]
+
+
+@pytest.mark.parametrize("factor, deviation", [(1.0, 0.0), (0.97, 3.0), (1.02, 2.0)])
+def test_opposite_point_held_to_the_positive_gain(tmp_path, capsys, factor, deviation):
+    opposite = down_point(tmp_path, "n.txt", -5e-6, 1e11 * factor)
+    assert gainfit.main(["linearity", *positive_points(tmp_path), f"--opposite={opposite}"]) == 0
+    printed = figures(capsys)
+    assert float(printed["deviation_opposite_pct"]) == pytest.approx(deviation, abs=1e-3)
+    assert float(printed["rate_khz_at_minus_5000na"]) == pytest.approx(-500 * factor, rel=1e-4)
+    assert float(printed["deviation_pct"]) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_opposite_point_of_the_same_sign_fails(tmp_path):
+    same = point(tmp_path, "s.txt", 5e-6, 1e11)
+    assert gainfit.main(["linearity", *positive_points(tmp_path), f"--opposite={same}"]) == 1
+
+
+def test_negative_transfer_with_a_positive_opposite(tmp_path, capsys):
+    negative = [down_point(tmp_path, f"n{k}.txt", -current, 1e11) for k, current in enumerate([50e-9, 5e-6])]
+    opposite = point(tmp_path, "p.txt", 5e-6, 0.99e11)
+    assert gainfit.main(["linearity", f"--opposite={opposite}", "--", *negative]) == 0
+    printed = figures(capsys)
+    assert float(printed["gain_khz_per_ua"]) == pytest.approx(100.0, rel=1e-4)
+    assert float(printed["deviation_opposite_pct"]) == pytest.approx(1.0, abs=1e-3)
+
+
+def test_opposite_point_from_a_garbled_file_fails(tmp_path):
+    garbled = HERE / "cases" / "garbled_toggles.txt"
+    assert gainfit.main(["linearity", *positive_points(tmp_path), f"--opposite=-5e-6={garbled}"]) == 1

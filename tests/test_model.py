@@ -101,6 +101,19 @@ def test_rate_follows_packet_and_delay(fitted):
     assert low == pytest.approx(100e-9 / (2 * 0.5e-12 * (0.5 + 1e5 * 30e-9)), rel=1e-6)
 
 
+@pytest.mark.parametrize("delay", [-3e-9, 6e-9])
+def test_rate_follows_a_delay_of_either_sign(tmp_path, delay):
+    blocks = model.read_blocks(write(tmp_path, dict(NOMINAL, delay_hi=[delay, delay],
+                                                    delay_lo=[delay, delay])))
+    parameters = tmp_path / "signed.params"
+    model.write_parameters(blocks, parameters)
+    images = model.compile_benches(tmp_path)
+    current = 2e-6
+    slope = current / 10.5e-12
+    expected = current / (2 * 10e-12 * (0.5 + slope * delay))
+    assert model.model_rate(images, parameters, 1, current) == pytest.approx(expected, rel=1e-6)
+
+
 def test_negative_current_flips_down(fitted):
     blocks, parameters, images = fitted
     words = model.word_record(images, parameters, -2.5e-12 * 20, 4, seed=1)

@@ -155,10 +155,19 @@ def test_delays_come_back_in_ascending_slope_in_both_orders():
     assert lower == [90e-9, 35e-9]
 
 
-def test_delay_shorter_than_a_nanosecond_fails():
-    found = {"slope_0": 2e3, "delay_hi_0": 200e-9, "delay_lo_0": 0.21e-9}
+def test_delay_outside_the_window_fails():
+    found = {"slope_0": 2e3, "delay_hi_0": 200e-9, "delay_lo_0": -40e-9}
     with pytest.raises(model_blocks.BlockError, match="lower delay"):
         model_blocks.delays(found, 1)
+    found = {"slope_0": 2e3, "delay_hi_0": 400e-9, "delay_lo_0": 5e-9}
+    with pytest.raises(model_blocks.BlockError, match="upper delay"):
+        model_blocks.delays(found, 1)
+
+
+def test_lead_may_bring_the_break_before_the_crossing():
+    found = {"slope_0": 5e5, "delay_hi_0": 4e-9, "delay_lo_0": -2e-9}
+    slopes, upper, lower = model_blocks.delays(found, 1)
+    assert lower == [-2e-9]
 
 
 def test_leakage_of_known_currents():

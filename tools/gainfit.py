@@ -69,6 +69,12 @@ def pairs(words):
     return found
 
 
+def label(current):
+    """Current in nA as a figure name, with minus spelt out."""
+    name = f"{abs(current) * 1e9:.0f}na"
+    return name if current > 0 else "minus_" + name
+
+
 def rates_of(found, threshold):
     currents = [current for current, _ in found]
     rates = [fliprate.rate(fliprate.signed_flips(*fliprate.read_toggles(path), threshold)) for _, path in found]
@@ -80,13 +86,14 @@ def main(argv=None):
     parser.add_argument("mode", choices=["linearity", "ratio"])
     parser.add_argument("points", nargs="+", help="CURRENT=FILE; for ratio, high range first, then --low")
     parser.add_argument("--low", nargs="+", default=[], help="ratio: the low range's CURRENT=FILE")
+    parser.add_argument("--opposite", help="linearity: CURRENT=FILE of the other sign, held to the same gain")
     parser.add_argument("--threshold", type=float, default=0.6)
     args = parser.parse_args(argv)
 
     try:
         currents, rates = rates_of(pairs(args.points), args.threshold)
         for current, value in zip(currents, rates):
-            print(f"rate_khz_at_{current * 1e9:.0f}na = {value / 1e3:.6g}")
+            print(f"rate_khz_at_{label(current)} = {value / 1e3:.6g}")
         if args.mode == "linearity":
             if len(currents) < 2:
                 raise fliprate.WaveformError("linearity needs two currents or more")
@@ -95,6 +102,14 @@ def main(argv=None):
             print(f"gain_khz_per_ua = {least * 1e-9:.6g}")
             print(f"deviation_pct = {deviation_pct(currents, rates, least):.4f}")
             print(f"deviation_mean_fit_pct = {deviation_pct(currents, rates, mean):.4f}")
+            if args.opposite:
+                found = pairs([args.opposite])
+                if (found[0][0] > 0) == (currents[0] > 0):
+                    raise fliprate.WaveformError("the opposite point must have the other sign")
+                opposite_currents, opposite_rates = rates_of(found, args.threshold)
+                print(f"rate_khz_at_{label(opposite_currents[0])} = {opposite_rates[0] / 1e3:.6g}")
+                print(f"deviation_opposite_pct = "
+                      f"{deviation_pct(opposite_currents, opposite_rates, least):.4f}")
         else:
             if not args.low:
                 raise fliprate.WaveformError("ratio needs the low range's points after --low")

@@ -28,7 +28,7 @@ LOG_ERROR = re.compile(r"^\s*error\b|failed!|aborted|timestep too small|no such 
 RANGES = ("hi", "lo")
 RATE_POINTS = ("hi_50n", "hi_2u", "lo_5n", "lo_200n")
 CALIBRATION_CURRENT = 2e-12
-SHORTEST_DELAY = 1e-9
+DELAY_WINDOW = (-30e-9, 300e-9)
 
 
 class BlockError(Exception):
@@ -144,7 +144,7 @@ def delays(found, count):
         if slope <= 0:
             raise BlockError(f"delay: slope {slope:.3g} V/s")
         for label, delay in (("upper", upper), ("lower", lower)):
-            if delay < SHORTEST_DELAY:
+            if not DELAY_WINDOW[0] < delay < DELAY_WINDOW[1]:
                 raise BlockError(f"delay: {label} delay of {delay:.3g} s at {slope:.3g} V/s, "
                                  "so the switch did not break on this crossing")
         rows.append((slope, upper, lower))

@@ -48,8 +48,8 @@ vin      in_src    0        1.25
 rin      in_src    in       1k
 cin      in        0        10p
 
-xcmphi   vdda 0 vo in vrp vb ib_ch cph                       comparator_hi
-xcmplo   vdda 0 vo in vrm vb ib_cl cpl                       comparator_lo
+xcmphi   vdda 0 vo in vrp vb ib_ch vo cph                    comparator_hi
+xcmplo   vdda 0 vo in vrm vb ib_cl vo cpl                    comparator_lo
 xwvo     vo        0        cparasitic C=30f
 xwin     in        0        cparasitic C=25f
 xwvb     vb        0        cparasitic C=30f
@@ -85,7 +85,10 @@ xwsl1b   sl1b      0        cparasitic C=6f
 
 .ic v(xfc.phase)=0 v(cph)=0 v(cpl)=0
 + v(xcore.cha)=1.25 v(xcore.chb)=1.25 v(xcore.cla)=1.25 v(xcore.clb)=1.25
-.options method=gear reltol=1e-4 klu chgtol=1e-15
+* The comparators' clamped stages swing on a few fF. A looser charge
+* tolerance hides them from the step control, and Newton then fails on a
+* step that holds a whole comparator edge.
+.options method=gear reltol=1e-4 klu chgtol=1e-16
 .options rshunt=1e12
 
 * ==========================================================================
@@ -138,9 +141,11 @@ while k lt 4
   let on_1 = (v(sh1) + (supply - v(sh1b)) - abs(v(sh1) - (supply - v(sh1b)))) / 2
   let on_any = on_0 + on_1
   meas tran cross_up when above=0 rise=1
-  meas tran break_up when on_any=$half fall=1 from=$&cross_up
+  let early_up = cross_up - 30n
+  meas tran break_up when on_any=$half fall=1 from=$&early_up
   meas tran cross_down when below=0 fall=1 from=$&fall_start
-  meas tran break_down when on_any=$half fall=1 from=$&cross_down
+  let early_down = cross_down - 30n
+  meas tran break_down when on_any=$half fall=1 from=$&early_down
   let delay_up = break_up - cross_up
   let delay_down = break_down - cross_down
   echo "slope_$&k = $&rate"

@@ -20,7 +20,7 @@ rsens    sens_src  sens     1k
 csensor  in        sens     10p
 iinject  in        sens     pwl(0 {position} 9u {position} 9.01u {inject})
 
-.include ../start_state.inc
+.include ../start_state_held.inc
 .csparam mim_value={mim_scale}
 
 * The default gmin alone puts picoamperes on IN, so it is lowered too.

@@ -22,15 +22,17 @@ xdfc     ib_fc ib_fc 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1     $ flip-control bias
 *  Comparators, each on its own integrator output
 * ==========================================================================
 * IN sits on its own source at the window centre. Each comparator output
-* carries the Schmitt trigger input of the flip control and its wire.
+* carries the arbiter input gates of the flip control and its wire.
 
 vin      in        0        1.25
 vvohi    vohi      0        1.75
 vvolo    volo      0        0.75
-xcmphi   vdda 0 vohi in vrp vb ib_ch cph                     comparator_hi
-xcmplo   vdda 0 volo in vrm vb ib_cl cpl                     comparator_lo
-xsthi    vdda 0 cph high                                     schmitt_trigger
-xstlo    vdda 0 cpl low                                      schmitt_trigger
+xcmphi   vdda 0 vohi in vrp vb ib_ch vohi cph                comparator_hi
+xcmplo   vdda 0 volo in vrm vb ib_cl volo cpl                comparator_lo
+xldhn    0 cph 0 0           sg13_hv_nmos w=3u l=0.45u
+xldhp    vdda cph vdda vdda  sg13_hv_pmos w=2u l=0.45u
+xldln    0 cpl 0 0           sg13_hv_nmos w=1.5u l=0.45u
+xldlp    vdda cpl vdda vdda  sg13_hv_pmos w=2u l=0.45u
 xwcph    cph       0        cparasitic C=8f
 xwcpl    cpl       0        cparasitic C=8f
 xwvrp    vrp       0        cparasitic C=15f

@@ -27,8 +27,8 @@ selects 10 pF (high range, 5 uA full scale) or 0.5 pF (low range, 250 nA).
            |   |    +--[ comparator_lo ]--CPL--+                       |
            |   +-------[ comparator_hi ]--CPH--+                       |
            |                                   v                       |
-           |            [ flip_control: schmitt_trigger, direction_arbiter,
-           |              blanking_timer, toggle_flop, gate_driver ]<-- RNG
+           |            [ flip_control: direction_arbiter, blanking_timer,
+           |              toggle_flop, gate_driver ]<-- RNG
            |                             | FLIP_UP FLIP_DN RANGE       |
            |                       [ down_shifter x3 ] (VDDD 1.2 V)    |
            |                             v                             |
@@ -41,6 +41,10 @@ The analog macro `heron_afe` (spice/heron_afe.spice) instantiates the drawn
 core `heron_core` and the leaf schematics in sch/. The core holds the OTA,
 the hourglass switch and the capacitor bank, and is drawn by
 layout/heron_core.py with IHP's PCells. The logic `heron_logic` is in rtl/.
+The schematics of both comparators and of the flip-control cells are
+written with their wires by the scripts in tools/schematics from device
+tables with a reason beside each size (`make schematics`), and a test holds
+the committed schematics to their scripts.
 
 ## Results
 
@@ -203,6 +207,8 @@ is listed in signoff/pending.
 | `make test` | the project's tests |
 | `make signoff` | `signoff run signoff/heron.toml` |
 | `make budget` | the ngspice time of the last sign-off run, bench by bench |
+| `make negative` | the negative transfer at every corner, written into doc/negative_transfer.rst |
+| `make schematics` | rewrites the comparator and flip-control schematics from tools/schematics |
 | `make model CORNER=slow` | the model's block simulations, fit, agreement and dynamic range at one corner |
 | `make model-records` | the model's full transfer and long zero-input records from the last fitted values |
 | `make flow` | the stock OpenROAD flow of heron_logic at 4 MHz, with derated slack |
@@ -217,3 +223,4 @@ is listed in signoff/pending.
 - heron-current failures (doc/failures.rst): design failures met, with cause and fix.
 - heron-current crossed corners (doc/crossed_corners.rst): block benches at the crossed corners.
 - heron-current simulation time (doc/simulation_time.rst): where the ngspice time of a sign-off run goes.
+- heron-current negative transfer (doc/negative_transfer.rst): the high range from -50 nA to -5 uA at every corner, written by `make negative`.
