@@ -52,11 +52,9 @@ $(BUILD)/netlist/%.spice: sch/%.sch
 	  -o $(abspath $(@D)) -N $(@F) $<
 	@test -s $@
 
-# The comparators and the flip-control cells are written by the scripts in
-# tools/schematics from their device tables; the schematics are committed.
+# The flip-control cells are written by tools/schematics/flip_control.py
+# from its device tables; the schematics are committed.
 schematics:
-	python3 tools/schematics/comparator_hi.py
-	python3 tools/schematics/comparator_lo.py
 	python3 tools/schematics/flip_control.py
 
 # --------------------------------------------------------------------------

@@ -20,10 +20,7 @@
 .include logic.inc
 aframe   [vl vl vl vl vl vl vl vl vl vl vl vl vh vl vh vl vl vl vl] [dfc18 dfc17 dfc16 dfc15 dfc14 dfc13 dfc12 dfc11 dfc10 dfc9 dfc8 dfc7 dfc6 dfc5 dfc4 dfc3 dfc2 dfc1 dfc0] tologic
 
-* The comparators' clamped stages swing on a few fF. A looser charge
-* tolerance hides them from the step control, and Newton then fails on a
-* step that holds a whole comparator edge.
-.options method=gear reltol=1e-4 klu chgtol=1e-16
+.options method=gear reltol=1e-4 klu
 * Latches of the flip control and the kit's cells leave the operating point
 * unsolved in some mismatch samples without a path to ground. 1 TOhm on
 * every node draws at most a few pA, far below the currents measured here.

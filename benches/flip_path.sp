@@ -3,10 +3,10 @@ flip_path -- comparators and flip control timed from the ladder crossing to the 
 *  flip_path.sp -- residual loop lag of a flip, both thresholds
 * ==========================================================================
 
-* The converter decks' tolerances. At reltol 1e-3, or chgtol 1e-15 and
-* looser, the edges of a flip start inside one long step and Newton fails
-* at every step size after it.
-.options method=gear reltol=1e-4 chgtol=1e-16 klu
+* The converter decks' tolerances. At reltol 1e-3 or chgtol 1e-14 the
+* edges of a flip start inside one long step and Newton fails at every
+* step size after it.
+.options method=gear reltol=1e-4 chgtol=1e-15 klu
 .options rshunt=1e12
 
 * --------------------------------------------------------------------------
@@ -17,8 +17,8 @@ rref     vref_src vref     50
 ibias    vdda     ibias    2u
 xladder  vref 0 vrp vb vrm                                   ladder
 xbias    vdda 0 ibias ib_ota ib_ch ib_cl ib_fc              bias
-xcmphi   vdda 0 vo in vrp vb ib_ch lead cph                  comparator_hi
-xcmplo   vdda 0 vo in vrm vb ib_cl lead cpl                  comparator_lo
+xcmphi   vdda 0 vo in vrp vb ib_ch cph                       comparator_hi
+xcmplo   vdda 0 vo in vrm vb ib_cl cpl                       comparator_lo
 xflip    vdda 0 cph cpl rng ib_fc up down range
 +        sh0 sh0b sh1 sh1b sl0 sl0b sl1 sl1b                 flip_control
 xswitch  vdda 0 in vo vb cha chb cla clb
@@ -53,11 +53,8 @@ rin      in_src   in       20
 * starts 40 mV inside the threshold, runs 100 ns past it and then steps back
 * to the centre, where the output rests until the blanking has ended. The
 * output reaches the start of each ramp at 2 V/us and waits there 300 ns,
-* so the lead inputs have settled below their saturation before the ramp
-* as they have in the converter. A second run with the lead inputs at VB
-* times the path without them, unless unled=0.
-.param lead=1 unled=1
-.csparam timed_without={unled}
+* so the comparators have settled before the ramp as they have in the
+* converter.
 .param d=40m after=100n rest=1.2u reach=250n wait=300n
 .param s1=0.05e6 s2=0.1e6 s3=0.2e6 s4=0.5e6
 .param r1={(d+s1*after)/s1} r2={(d+s2*after)/s2} r3={(d+s3*after)/s3} r4={(d+s4*after)/s4}
@@ -78,7 +75,6 @@ vvo      vo_src   0        pwl(0 1.25
 + {t8-reach-wait} 1.25 {t8-wait} {bottom} {t8} {bottom} {t8+r4} {0.75-s4*after} {t8+r4+20n} 1.25
 + {tend} 1.25)
 rvo      vo_src   vo       20
-blead    lead     0        v = {lead} * v(vo) + {1 - lead} * 1.25
 
 .ic v(xflip.phase)=0 v(cph)=0 v(cpl)=0 v(vo)=1.25 v(cha)=1.25 v(chb)=1.25 v(cla)=1.25 v(clb)=1.25
 .save v(vdda) v(vo) v(in) v(vrp) v(vb) v(vrm) v(cph) v(cpl) v(sh0) v(sh0b) v(sh1) v(sh1b)
@@ -87,77 +83,62 @@ blead    lead     0        v = {lead} * v(vo) + {1 - lead} * 1.25
 compose start values 0.65u 3.32u 5.59u 7.66u 9.61u 12.28u 14.55u 16.62u
 compose span values 1.3u 0.9u 0.7u 0.58u 1.3u 0.9u 0.7u 0.58u
 compose slope values 0.05 0.1 0.2 0.5 0.05 0.1 0.2 0.5
-foreach setting 1 0
-  if ($setting eq 0) and (timed_without eq 0)
-    break
-  end
-  alterparam lead = $setting
-  reset
-  tran 0.1n 18.1u 0 5n
+tran 0.1n 18.1u 0 5n
 
-  let supply = vecmax(v(vdda))
-  let vh = supply / 2
-  let u = v(vo) - v(in)
-  let above = u - (v(vrp) - v(vb))
-  let below = (v(vrm) - v(vb)) - u
-  let on_h0 = (v(sh0) + (supply - v(sh0b)) - abs(v(sh0) - (supply - v(sh0b)))) / 2
-  let on_h1 = (v(sh1) + (supply - v(sh1b)) - abs(v(sh1) - (supply - v(sh1b)))) / 2
-  let on_any = on_h0 + on_h1
+let supply = vecmax(v(vdda))
+let vh = supply / 2
+let u = v(vo) - v(in)
+let above = u - (v(vrp) - v(vb))
+let below = (v(vrm) - v(vb)) - u
+let on_h0 = (v(sh0) + (supply - v(sh0b)) - abs(v(sh0) - (supply - v(sh0b)))) / 2
+let on_h1 = (v(sh1) + (supply - v(sh1b)) - abs(v(sh1) - (supply - v(sh1b)))) / 2
+let on_any = on_h0 + on_h1
 
 * Crossing, trip and break of each flip
-  let overshoot = vector(8)
-  let trip_lag = vector(8)
-  let k = 0
-  while k lt 8
-    let from = start[k]
-    let to = start[k] + span[k]
-    let t_cross = -1
-    let t_trip = -1
-    let t_break = -1
-    if k lt 4
-      meas tran t_cross when above=0 rise=1 from=$&from to=$&to
-      meas tran t_trip when v(cph)=$&vh rise=1 from=$&from to=$&to
-    else
-      meas tran t_cross when below=0 rise=1 from=$&from to=$&to
-      meas tran t_trip when v(cpl)=$&vh rise=1 from=$&from to=$&to
-    end
-    meas tran t_break when on_any=$&vh fall=1 from=$&from to=$&to
-    if (t_cross lt 0) or (t_trip lt 0) or (t_break lt 0)
-      echo "flip_path_meas_failed = 1"
-      quit 1
-    end
-    let overshoot[k] = slope[k] * (t_break - t_cross) * 1e9
-    let trip_lag[k] = (t_trip - t_cross) * 1e9
-    let k = k + 1
+let overshoot = vector(8)
+let trip_lag = vector(8)
+let k = 0
+while k lt 8
+  let from = start[k]
+  let to = start[k] + span[k]
+  let t_cross = -1
+  let t_trip = -1
+  let t_break = -1
+  if k lt 4
+    meas tran t_cross when above=0 rise=1 from=$&from to=$&to
+    meas tran t_trip when v(cph)=$&vh rise=1 from=$&from to=$&to
+  else
+    meas tran t_cross when below=0 rise=1 from=$&from to=$&to
+    meas tran t_trip when v(cpl)=$&vh rise=1 from=$&from to=$&to
   end
+  meas tran t_break when on_any=$&vh fall=1 from=$&from to=$&to
+  if (t_cross lt 0) or (t_trip lt 0) or (t_break lt 0)
+    echo "flip_path_meas_failed = 1"
+    quit 1
+  end
+  let overshoot[k] = slope[k] * (t_break - t_cross) * 1e9
+  let trip_lag[k] = (t_trip - t_cross) * 1e9
+  let k = k + 1
+end
 
 * Overshoot = a + lag x slope, least squares over the four slopes
-  let sx = slope[0,3]
-  let mx = mean(sx)
-  let upper = overshoot[0,3]
-  let lower = overshoot[4,7]
-  let lag_hi = mean((sx - mx) * (upper - mean(upper))) / mean((sx - mx) * (sx - mx))
-  let lag_lo = mean((sx - mx) * (lower - mean(lower))) / mean((sx - mx) * (sx - mx))
-  let a_hi = mean(upper) - lag_hi * mx
-  let a_lo = mean(lower) - lag_lo * mx
-  let trip_hi = trip_lag[3]
-  let trip_lo = trip_lag[7]
-  let points = length(time)
-  if $setting eq 1
-    echo "lag_hi_ns = $&lag_hi"
-    echo "lag_lo_ns = $&lag_lo"
-    echo "overshoot_hi_mv = $&a_hi"
-    echo "overshoot_lo_mv = $&a_lo"
-    echo "trip_hi_ns = $&trip_hi"
-    echo "trip_lo_ns = $&trip_lo"
-    echo "time_points = $&points"
-  else
-    echo "lag_hi_without_lead_ns = $&lag_hi"
-    echo "lag_lo_without_lead_ns = $&lag_lo"
-    echo "trip_hi_without_lead_ns = $&trip_hi"
-    echo "trip_lo_without_lead_ns = $&trip_lo"
-    echo "time_points_without_lead = $&points"
-  end
-end
+let sx = slope[0,3]
+let mx = mean(sx)
+let upper = overshoot[0,3]
+let lower = overshoot[4,7]
+let lag_hi = mean((sx - mx) * (upper - mean(upper))) / mean((sx - mx) * (sx - mx))
+let lag_lo = mean((sx - mx) * (lower - mean(lower))) / mean((sx - mx) * (sx - mx))
+let a_hi = mean(upper) - lag_hi * mx
+let a_lo = mean(lower) - lag_lo * mx
+let trip_hi = trip_lag[3]
+let trip_lo = trip_lag[7]
+let points = length(time)
+echo "lag_hi_ns = $&lag_hi"
+echo "lag_lo_ns = $&lag_lo"
+echo "overshoot_hi_mv = $&a_hi"
+echo "overshoot_lo_mv = $&a_lo"
+echo "trip_hi_ns = $&trip_hi"
+echo "trip_lo_ns = $&trip_lo"
+echo "time_points = $&points"
 .endc
 .end

@@ -12,10 +12,7 @@
 .param iin=5u rng=1 vstart=1.25
 .csparam analog_volts={vdd}
 .csparam logic_volts={vddl}
-* The comparators' clamped stages swing on a few fF. A looser charge
-* tolerance hides them from the step control, and Newton then fails on a
-* step that holds a whole comparator edge.
-.options method=gear reltol=1e-4 klu chgtol=1e-16
+.options method=gear reltol=1e-4 klu
 .options rshunt=1e12
 
 * The flips toggle the down-shifters on VDDD, so their share of the logic

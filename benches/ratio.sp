@@ -11,10 +11,9 @@
 
 .param iin=2u rng=1 vstart=1.25
 .csparam mim_value={mim_scale}
-* The comparators' clamped stages swing on a few fF. A looser charge
-* tolerance hides them from the step control, and Newton then fails on a
-* step that holds a whole comparator edge.
-.options method=gear reltol=1e-4 klu chgtol=1e-16
+* Small logic nodes in the flip control and the comparators need a tight
+* charge tolerance, or the step control misses an edge at a slow crossing.
+.options method=gear reltol=1e-4 klu chgtol=1e-15
 * Latches of the flip control and the kit's cells leave the operating point
 * unsolved in some mismatch samples without a path to ground. 1 TOhm on
 * every node draws at most a few pA, far below the currents measured here.

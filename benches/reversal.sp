@@ -11,10 +11,9 @@ reversal -- full-scale input reversed inside one blanking, high range
 
 .param iin=5u rng=1 vstart=1.25
 .csparam mim_value={mim_scale}
-* The comparators' clamped stages swing on a few fF. A looser charge
-* tolerance hides them from the step control, and Newton then fails on a
-* step that holds a whole comparator edge.
-.options method=gear reltol=1e-4 klu chgtol=1e-16
+* Small logic nodes in the flip control and the comparators need a tight
+* charge tolerance, or the step control misses an edge at a slow crossing.
+.options method=gear reltol=1e-4 klu chgtol=1e-15
 .options rshunt=1e12
 
 * --------------------------------------------------------------------------

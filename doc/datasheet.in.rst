@@ -201,13 +201,8 @@ hourglass_switch    Two quads of the T-switch cell tswitch, whose middle node
 capacitor_bank      49 units of 0.5 pF cap_cmim in a 7 x 7 common-centroid
                     grid: 20 high, 1 low, CFIX and 27 dummies (in the core)
 comparator_hi       NMOS differential-difference preamplifier on (VOUT, VR+)
-                    and (IN, VB) into 64 kOhm rppd loads, a lead input (a
-                    0.3 pF MIM from VOUT into a common-gate device on one
-                    load), two gain stages, a diode-clamped stage with a
-                    cross-coupled pair, and a comparison node held by a
-                    300 kOhm rhigh feedback across its first inverter
-comparator_lo       The same with PMOS pairs on (VOUT, VR-) and (IN, VB),
-                    40 kOhm loads and a 0.27 pF lead
+                    and (IN, VB), two gain stages, inverters
+comparator_lo       The same with PMOS pairs on (VOUT, VR-) and (IN, VB)
 flip_control        A direction arbiter whose two latches take CPH and CPL
                     while armed, a 600 ns blanking timer (a MIM ramp into a
                     differential pair with a switched reference), toggle
@@ -224,14 +219,6 @@ The arbiter grants exactly one direction when CPH and CPL rise within 200 ps
 of each other, and CPH when both are high at the end of a blanking. The
 grant toggles the phase, toggles FLIP_UP or FLIP_DN and empties the timer
 at once, and the timer re-arms the arbiter when the blanking ends.
-
-The lead input makes each comparator trip early by its capacitance over the
-input pair's transconductance times the ramp slope, about 5 ns, which takes
-most of the preamplifier's fixed lag out of the packet. The lead current
-saturates at about five times the full-scale slope, so the fast slew of
-VOUT after a flip can trip the far comparator only briefly inside the
-blanking, and the arbiter ignores it there. Its residual lag, with the flip
-control, is in the project's rows.
 
 8. Over-range and range change
 ==============================

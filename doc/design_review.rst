@@ -236,7 +236,12 @@ and the flip path and puts a lead input on each comparator. It was reviewed
 by reading and by hand calculation against the measured delays of the
 first cut, and the table gives each finding with the run that now covers
 it. M1 is the finding of the review of the landing that the revision
-answers.
+answers. The comparators of revision 3 were built and measured (commit
+aeb7a68, heron-current failures, section 3.7) but are not in the
+converter, because their flips could not be simulated at every corner
+within the time of a sign-off. T1, T2 and T3 are therefore unmet in the
+converter, T6 and M1 are unmet while the simulation budget is, and the
+rows that cover them stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -252,25 +257,24 @@ answers.
        capacitance there and cancels its advance, a net lag at slow.
      - serious
      - The lead MIM drives the source of a common-gate device whose drain
-       feeds the load node. The advance is held to 3 to 7 ns.
-     - ``comparator`` (``cmp_hi_advance_ns``, ``cmp_lo_advance_ns``) and
-       ``flip_path`` (lag with and without the lead), every corner
+       feeds the load node, with an advance of 3 to 7 ns. Built in commit
+       aeb7a68, not in the converter.
+     - rows ``residual_lag_hi`` and ``residual_lag_lo`` (``flip_path``,
+       every corner), unmet
    * - T2
      - Moving the lead plate at the end of the blanking pulls the load node
        and fires the far comparator at every blanking end.
      - serious
      - The plate never moves. The lead stays on the load node through the
-       blanking, and the latches ignore the comparators while blanked.
-     - ``recovery`` (far-side margin at 50 nA and 5 uA, both signs),
-       ``margin50`` (10 mismatch samples) and ``comparator``
-       (``cmp_*_far_late_frac``)
+       blanking, and the arbiter ignores the comparators while blanked.
+     - rows ``far_margin_mismatch`` and ``far_load`` (``recovery`` at
+       +5 uA and -5 uA, 10 mismatch samples), ``margin50``
    * - T3
      - The delay table did not add up to the loop budget.
      - minor
      - The residual fixed lag of a flip, comparator and flip control, is
        at most 7 ns.
-     - rows ``residual_lag_hi`` and ``residual_lag_lo`` (``flip_path``,
-       every corner and 10 mismatch samples)
+     - rows ``residual_lag_hi`` and ``residual_lag_lo``, unmet
    * - T4
      - A reversal of the input inside one blanking moves 1.49 packets for
        one count.
@@ -283,19 +287,21 @@ answers.
      - minor
      - The make device of each driver is slowed by a long transistor, so
        only the make is delayed.
-     - ``flip_control`` (``gap_ns`` with the extracted gate-line loads,
-       every corner)
+     - rows ``nonoverlap_least`` and ``nonoverlap_most``
+       (``flip_control`` with the extracted gate-line loads, every corner)
    * - T6
      - Removing the two named clusters of time points still leaves about
        650 points a flip.
      - minor
      - The flip path loses stages, and a flip is budgeted at 450 points.
-     - the simulation-time table of ``.ci/run``
+     - the simulation-time table of ``.ci/run``, unmet
    * - M1
      - The converter stops with a time step too small at the comparators'
        comparison node and at the blanking timer, and a flip costs about
        1,750 points.
      - serious
-     - Bounded gain on the comparison node, real capacitance on the
-       clamped stage, and a timer that trips through a differential pair.
-     - ``flip_path`` and every converter bench of the sign-off run
+     - The timer trips through a differential pair. The comparison node
+       of revision 3 (bounded gain and real capacitance) is in commit
+       aeb7a68, not in the converter.
+     - ``flip_path`` at reltol 1e-3 (heron-current failures, section 1.16)
+       and the simulation-time table, unmet

@@ -127,60 +127,46 @@ attempts at a row still missed are numbered as attempts.
 
    and without KLU at the same time with ``trouble with node
    "xladder.top1"``. The comparison node DEC stood at 1.17 V, half-way
-   through its swing. The redesigned comparators first kept a comparison
-   node of about 4 fF driven by about 2.5 uA (SUM in the upper comparator,
-   DX in the lower), and the same deck stopped at the same place::
+   through its swing. The comparators of revision 3 (section 3.7) first
+   kept a comparison node of about 4 fF driven by about 2.5 uA, and the
+   same deck stopped at the same place::
 
       doAnalyses: TRAN:  Timestep too small; time = 1.4525e-06,
       timestep = 6.25e-21: trouble with node "ibias"
 
-   The stop also came with ideal comparator outputs, with 0.2 ns and 1 ns
-   maximum steps it did not, and itl4 of 100 or trtol of 1 did not help.
-   The step was still 5 ns when SUM began to rise, because at chgtol 1e-14
-   the truncation error control does not see nodes of a few fF, and once
-   Newton failed on a step that held the whole edge it failed at every
-   shorter step too. The linearity deck at the decks' own settings (reltol
-   1e-4, chgtol 1e-15) stopped the same way at the first crossing at
-   50 nA, where the step was 200 ns::
+   The stop also came with ideal comparator outputs. It did not come with
+   0.2 ns maximum steps, and itl4 of 100 or trtol of 1 did not help. The
+   step was still 5 ns when the comparison node began to rise, because at
+   chgtol 1e-14 the truncation error control does not see nodes of a few
+   fF, and once Newton failed on a step that held the whole edge it failed
+   at every shorter step too. At the decks' own settings (reltol 1e-4,
+   chgtol 1e-15) the stage deck runs with either set of comparators, and it
+   now serves the residual-lag rows at those settings. The first-cut
+   comparators are in the converter, see section 3.7.
 
-      doAnalyses: TRAN:  Timestep too small; time = 2.09066e-05,
-      timestep = 2.5e-19: trouble with node "vdda"
+1.17 Regenerative output stages of the revision 3 comparators
+   In the comparators of section 3.7, a cross-coupled load with a loop
+   gain above one latched far from the trip and gave 28 to 42 ns of delay,
+   because the latched side creeps over tens of mV before it snaps. A switched 0.5 uA feedback at the
+   lower comparator's comparison node snapped cleanly but stopped a
+   mismatch sample at the snap (``Timestep too small; time = 1.09592e-06
+   ... trouble with node "ibp"``). Both then used a diode-clamped stage
+   with a cross-coupled pair at 0.5 to 0.8 of the diode, which does not
+   latch.
 
-   A 300 kOhm resistor from SUM to ground let that run through but
-   slowed the upper comparator to 18 ns. The comparison nodes now carry a
-   300 kOhm rhigh feedback resistor across the first inverter, which bounds
-   their gain and holds them near the inverter threshold, and the clamped
-   stage carries a 0.6/1 MOS capacitor on each side, so that its swing is
-   seen by the step control before the edge. The low-range ratio run at
-   100 nA, which had stopped at 4.9 us, then ran three flips (4,121 time
-   points). 30 fF on every later node had doubled the fixed lag to 20 ns,
-   and 10 fF on the clamped stage gave 11 ns. The feedback keeps the first
-   inverter at its threshold, which costs about 7 uA in the upper and
-   10 uA in the lower comparator at tt. At reltol 1e-3 or chgtol 1e-14 the
-   flip path still stops, see section 3.
-
-1.17 Regenerative output stages of the comparators
-   A cross-coupled load with a loop gain above one latched far from the
-   trip and gave 28 to 42 ns of delay, because the latched side creeps
-   over tens of mV before it snaps. A switched 0.5 uA feedback at the
-   lower comparator's DX snapped cleanly but stopped a mismatch sample at
-   the snap (``Timestep too small; time = 1.09592e-06 ... trouble with
-   node "ibp"``). Both comparators now use a diode-clamped stage with a
-   cross-coupled pair at 0.5 to 0.8 of the diode, which does not latch.
-
-1.18 Lead node of the lower comparator
+1.18 Lead node of the revision 3 lower comparator
    With the common-gate PMOS of the lead on its own source as bulk, its
    source fell to 0 V after the 1 V slew of a flip, and at 0.3 uA it took
    600 ns to recover, so the next crossing came early by up to 13 ns. The
-   bulk is on VDDA and the branch runs at 0.5 uA, which recovers in about
+   bulk went to VDDA and the branch to 0.5 uA, which recovers in about
    350 ns.
 
-1.19 Offset of the faster lower comparator
-   In the lower comparator, input pairs of 40/0.5 um with 8/0.5 um in the
-   second stage gave 11.8 to 12.5 mV of trip offset at 3 sigma against
-   10 mV, with the input pairs, the second stage and the third stage's
-   NMOS loads as the largest terms. The pairs are now 56/0.7 um and the
-   later stages were enlarged.
+1.19 Offset of the revision 3 lower comparator
+   In the lower comparator of section 3.7, input pairs of 40/0.5 um with
+   8/0.5 um in the second stage gave 11.8 to 12.5 mV of trip offset at
+   3 sigma against 10 mV, with the input pairs, the second stage and the
+   third stage's NMOS loads as the largest terms. The pairs became
+   56/0.7 um and the later stages were enlarged.
 
 1.20 Blanking timer of the flip control
    Cross-coupled hysteresis loads in the timer's comparator stopped the
@@ -477,21 +463,26 @@ attempts at a row still missed are numbered as attempts.
    The operating point held VOUT at vstart with an initial condition, so
    the OTA sat saturated, and on release VOUT and IN jumped by up to 0.5 V
    within 2 ns. The first-cut comparators were too slow to fire on it, but
-   the new upper comparator did at 39 ns, and in the low range the loop had
-   to move VOUT by about 1.8 V to restore IN, which threw it out of the
-   window during the first blanking. A bench switch now holds VOUT at
-   vstart - 1.25 V above IN through the operating point and opens 1 ns
-   after the start, and the timer starts part charged in a blanking. IN
-   then stays within 13 mV of VB at the start.
+   the revision 3 upper comparator did at 39 ns, and in the low range the
+   loop had to move VOUT by about 1.8 V to restore IN, which threw it out
+   of the window during the first blanking. The same jump made the
+   low-range run of the ratio bench flip twice at its start. A bench switch
+   now holds VOUT at vstart - 1.25 V above IN through the operating point
+   and opens 1 ns after the start, and the timer starts part charged in a
+   blanking. IN then stays within 13 mV of VB at the start. With gmin at
+   1e-15 S the leakage and dead-zone decks found no operating point with
+   the switch closed around the OTA (``Transient op failed, timestep too
+   small``), so they keep the held start of start_state_held.inc, whose
+   jump has settled long before their slopes are taken.
 
 2.37 Stage deck approach of the thresholds
    The first form of ``flip_path`` lifted VOUT by 0.49 V in 20 ns to 10 mV
-   inside a threshold. The lead saturated and tripped both comparators up
-   to 184 ns before the crossing. VOUT now reaches the start of each ramp
-   at 2 V/us, 40 mV inside the threshold, and waits 300 ns. A bank on the
-   forced output also dumped each packet into the sources and chattered
-   the comparators, so the deck loads the switch with the extracted gate
-   lines alone.
+   inside a threshold. The lead inputs of the revision 3 comparators
+   saturated and tripped both comparators up to 184 ns before the crossing.
+   VOUT now reaches the start of each ramp at 2 V/us, 40 mV inside the
+   threshold, and waits 300 ns. A bank on the forced output also dumped
+   each packet into the sources and chattered the comparators, so the deck
+   loads the switch with the extracted gate lines alone.
 
 3. Rows and budgets still missed
 ================================
@@ -567,3 +558,38 @@ attempts at a row still missed are numbered as attempts.
    operations stopped in ngspice's start-up code, before any device was
    evaluated, so it could not show whether the models return a NaN there.
 
+
+3.7 Linearity, attempt 4 (revision 3 comparators with lead inputs)
+   Both comparators were redesigned as the plan's revision 3 asks, in
+   commit aeb7a68: differential-difference pairs of about 100 um2 (upper)
+   and 39 um2 (lower) into 64 kOhm and 40 kOhm rppd loads, a lead input of
+   0.30 pF and 0.27 pF from VOUT into a common-gate device on one load, two
+   gain stages, a diode-clamped stage, and a comparison node held by a
+   300 kOhm rhigh feedback across its first inverter (section 1.16). The
+   common-gate devices run at 0.5 to 0.7 uA, 0.2 to 0.3 of gm1 against the
+   plan's four times, so that the lead saturates at four to five times the
+   full-scale slope and pushes the far comparator by at most 10 to 14 mV
+   during the slew after a flip. The comparator bench gave delays from the
+   crossing of 4.3, 4.8 and 4.4 ns (upper) and 2.4, 4.7 and -1.9 ns
+   (lower), lags without the lead of 9.7 to 10.5 ns and 3.1 to 9.9 ns, and
+   advances of 5.2 to 5.6 ns and 5.0 to 5.1 ns (tt, slow and fast), at
+   35 uA and 40 uA of supply at tt. The flip-path deck gave residual lags
+   of 5.3 ns and 6.3 ns at tt.
+
+   In a sign-off run of that tree with chgtol 1e-16, the linearity row
+   read 0.18% at tt and 0.24% at fast, the -5 uA point stood 0.006% and
+   0.50% off the positive gain, and the ratio was 19.94 to 20.08 at every
+   corner and in all ten samples. At slow the linearity runs at 200 nA and
+   500 nA stopped near their first crossing (``Timestep too small; time =
+   6.17553e-05`` and ``2.97722e-06 ... trouble with node "vdda"``), and at
+   chgtol 1e-15 the ratio runs had stopped at slow and in three of ten
+   samples. trtol 1 or a 20 ns maximum step let the 500 nA run through. A
+   three-flip linearity run took 6,300 to 9,100 time points, against 4,100
+   to 6,800 with the first-cut comparators and the same flip control at
+   chgtol 1e-15, so a flip cost 2,000 to 3,000 points. Scaled from the
+   points a flip, a sign-off would come near 700 core-minutes, beyond CI's
+   two hours on eight cores.
+   The convert, start-up and model runs of that tree were stopped before
+   they ended. The first-cut comparators were therefore restored with the
+   new flip control, and the linearity row stays in the pending list with
+   the figure of the run named in the datasheet.

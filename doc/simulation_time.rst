@@ -237,3 +237,35 @@ count and rate of a known run. The failure notes give each in full.
    * - Comparator bench with a 0.5 ns maximum step in place of 0.1 ns
      - A fifth of the time points, delays within 0.05 ns and trips within
        5 uV at tt; kept
+
+4. Revision 3
+=============
+
+Revision 3 of the plan removes the two clusters of time points at their
+cause. The flip control now takes CPH and CPL straight into the latches
+of its arbiter, with no Schmitt trigger, and its timer trips through a
+differential pair against a switched reference, so no inverter sees the
+slow ramp. In the flip-control bench at reltol 1e-4 a whole up flip, from
+1 ns before CPH to 100 ns after the rearm, took 668, 682 and 644 time
+points at tt, slow and fast, against 903, 911 and 883 with the cells of
+the first cut, and the first 100 ns took 452 against 623 at tt. At
+reltol 1e-3 and chgtol 1e-14 the fast cases of that bench still stop
+where the timer arms with a comparator already high (``time = 8.09553e-06
+... trouble with node "xfc.xarbiter.up_n"``), as they did with the old
+cells at a plain rearm, so the converter decks keep reltol 1e-4.
+
+The comparators of revision 3 (heron-current failures, section 3.7) met
+their delay, lag and advance budgets but cost more time points, not fewer.
+Their flips needed chgtol 1e-16 to run at all at slow and in the mismatch
+samples, and then took 2,000 to 3,000 points, so they were not kept.
+
+At reltol 1e-3, or at chgtol 1e-14 and looser, every flip path tried here
+stopped (heron-current failures, section 1.16), with the first-cut or the
+new comparators, with the old or the new flip control, and with ideal
+comparator outputs. The stop comes where an edge starts inside one long
+step, because the truncation error control does not see nodes of a few fF
+at those tolerances, and ngspice then fails at every shorter step too. A
+0.2 ns maximum step avoids it but would cost far more than the looser
+tolerances save. Trapezoidal integration and merged transistor fingers
+were not tried again, because the flips that they were meant to make
+cheaper did not converge at the looser settings.

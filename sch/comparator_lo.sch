@@ -5,318 +5,18 @@ V {}
 S {}
 E {}
 T {============================================================
-comparator_lo.sch -- lower window comparator with lead input
-============================================================} -100 -640 0 0 0.4 0.4 {}
-T {Written by tools/schematics/comparator_lo.py, edit that file and run make schematics} -100 -560 0 0 0.25 0.25 {}
-N 20 -430 20 -500 {lab=VDDA}
-N 20 -400 30 -400 {lab=VDDA}
-N 30 -400 30 -430 {lab=VDDA}
-N 30 -430 20 -430 {lab=VDDA}
-N -20 -400 -20 -460 {lab=IBP}
-N 320 -430 320 -500 {lab=VDDA}
-N 320 -400 330 -400 {lab=VDDA}
-N 330 -400 330 -430 {lab=VDDA}
-N 330 -430 320 -430 {lab=VDDA}
-N 280 -400 280 -460 {lab=IBP}
-N 720 -430 720 -500 {lab=VDDA}
-N 720 -400 730 -400 {lab=VDDA}
-N 730 -400 730 -430 {lab=VDDA}
-N 730 -430 720 -430 {lab=VDDA}
-N 680 -400 680 -460 {lab=IBP}
-N 1120 -430 1120 -500 {lab=VDDA}
-N 1120 -400 1130 -400 {lab=VDDA}
-N 1130 -400 1130 -430 {lab=VDDA}
-N 1130 -430 1120 -430 {lab=VDDA}
-N 1080 -400 1080 -460 {lab=IBP}
-N 1320 -430 1320 -500 {lab=VDDA}
-N 1320 -400 1330 -400 {lab=VDDA}
-N 1330 -400 1330 -430 {lab=VDDA}
-N 1330 -430 1320 -430 {lab=VDDA}
-N 1280 -400 1280 -460 {lab=IBP}
-N 1720 -430 1720 -500 {lab=VDDA}
-N 1720 -400 1730 -400 {lab=VDDA}
-N 1730 -400 1730 -430 {lab=VDDA}
-N 1730 -430 1720 -430 {lab=VDDA}
-N 1680 -400 1680 -460 {lab=IBP}
-N 2220 -430 2220 -500 {lab=VDDA}
-N 2220 -400 2230 -400 {lab=VDDA}
-N 2230 -400 2230 -430 {lab=VDDA}
-N 2230 -430 2220 -430 {lab=VDDA}
-N 2180 -400 2180 -460 {lab=IBP}
-N -100 -460 -20 -460 {lab=IBP}
-N -20 -460 280 -460 {lab=IBP}
-N 280 -460 680 -460 {lab=IBP}
-N 680 -460 1080 -460 {lab=IBP}
-N 1080 -460 1280 -460 {lab=IBP}
-N 1280 -460 1680 -460 {lab=IBP}
-N 1680 -460 2180 -460 {lab=IBP}
-N 20 -370 -40 -370 {lab=IBP}
-N -40 -370 -40 -460 {lab=IBP}
-N 280 -280 280 -310 {lab=TAILA}
-N 280 -310 320 -310 {lab=TAILA}
-N 320 -310 400 -310 {lab=TAILA}
-N 400 -310 400 -280 {lab=TAILA}
-N 320 -370 320 -310 {lab=TAILA}
-N 280 -250 300 -250 {lab=TAILA}
-N 300 -250 300 -310 {lab=TAILA}
-N 400 -250 380 -250 {lab=TAILA}
-N 380 -250 380 -310 {lab=TAILA}
-N 680 -280 680 -310 {lab=TAILB}
-N 680 -310 720 -310 {lab=TAILB}
-N 720 -310 800 -310 {lab=TAILB}
-N 800 -310 800 -280 {lab=TAILB}
-N 720 -370 720 -310 {lab=TAILB}
-N 680 -250 700 -250 {lab=TAILB}
-N 700 -250 700 -310 {lab=TAILB}
-N 800 -250 780 -250 {lab=TAILB}
-N 780 -250 780 -310 {lab=TAILB}
-N 240 -250 180 -250 {lab=VO}
-N 440 -250 480 -250 {lab=VRM}
-N 640 -250 600 -250 {lab=VB}
-N 840 -250 880 -250 {lab=IN}
-N 280 -220 280 -180 {lab=XL}
-N 680 -220 680 -180 {lab=XL}
-N 400 -220 400 -160 {lab=XR}
-N 800 -220 800 -160 {lab=XR}
-N 280 -180 520 -180 {lab=XL}
-N 520 -180 680 -180 {lab=XL}
-N 400 -160 600 -160 {lab=XR}
-N 600 -160 800 -160 {lab=XR}
-N 520 -110 520 -180 {lab=XL}
-N 520 -80 540 -80 {lab=XL}
-N 540 -80 540 -110 {lab=XL}
-N 540 -110 520 -110 {lab=XL}
-N 600 -110 600 -160 {lab=XR}
-N 600 -80 580 -80 {lab=XR}
-N 580 -80 580 -110 {lab=XR}
-N 580 -110 600 -110 {lab=XR}
-N 480 -80 480 180 {lab=VSSA}
-N 640 -80 640 180 {lab=VSSA}
-N 520 -50 520 -20 {lab=P1L}
-N 520 -20 520 10 {lab=P1L}
-N 600 -50 600 0 {lab=P1R}
-N 600 0 600 10 {lab=P1R}
-N 520 70 520 180 {lab=VSSA}
-N 600 70 600 180 {lab=VSSA}
-N 1120 -370 1120 -330 {lab=LS}
-N 1120 -330 1120 -280 {lab=LS}
-N 1120 -330 1200 -330 {lab=LS}
-N 1200 -270 1260 -270 {lab=LEAD}
-N 1320 -370 1320 -330 {lab=RS}
-N 1320 -330 1320 -280 {lab=RS}
-N 1120 -250 1140 -250 {lab=VDDA}
-N 1140 -250 1140 -500 {lab=VDDA}
-N 1080 -250 1080 180 {lab=VSSA}
-N 1320 -250 1340 -250 {lab=VDDA}
-N 1340 -250 1340 -500 {lab=VDDA}
-N 1280 -250 1280 180 {lab=VSSA}
-N 1120 -220 1120 0 {lab=P1R}
-N 1320 -220 1320 -20 {lab=P1L}
-N 520 -20 1320 -20 {lab=P1L}
-N 1320 -20 1840 -20 {lab=P1L}
-N 600 0 1120 0 {lab=P1R}
-N 1120 0 1640 0 {lab=P1R}
-N 1680 -280 1680 -310 {lab=TAIL2}
-N 1680 -310 1720 -310 {lab=TAIL2}
-N 1720 -310 1800 -310 {lab=TAIL2}
-N 1800 -310 1800 -280 {lab=TAIL2}
-N 1720 -370 1720 -310 {lab=TAIL2}
-N 1680 -250 1700 -250 {lab=TAIL2}
-N 1700 -250 1700 -310 {lab=TAIL2}
-N 1800 -250 1780 -250 {lab=TAIL2}
-N 1780 -250 1780 -310 {lab=TAIL2}
-N 1640 0 1640 -250 {lab=P1R}
-N 1840 -20 1840 -250 {lab=P1L}
-N 1680 -220 1680 -180 {lab=P2L}
-N 1680 -180 1680 -130 {lab=P2L}
-N 1800 -220 1800 -160 {lab=P2R}
-N 1800 -160 1800 -130 {lab=P2R}
-N 1680 -70 1680 180 {lab=VSSA}
-N 1800 -70 1800 180 {lab=VSSA}
-N 1800 -160 2140 -160 {lab=P2R}
-N 1680 -180 2340 -180 {lab=P2L}
-N 2180 -280 2180 -310 {lab=TAIL3}
-N 2180 -310 2220 -310 {lab=TAIL3}
-N 2220 -310 2300 -310 {lab=TAIL3}
-N 2300 -310 2300 -280 {lab=TAIL3}
-N 2220 -370 2220 -310 {lab=TAIL3}
-N 2180 -250 2200 -250 {lab=TAIL3}
-N 2200 -250 2200 -310 {lab=TAIL3}
-N 2300 -250 2280 -250 {lab=TAIL3}
-N 2280 -250 2280 -310 {lab=TAIL3}
-N 2140 -160 2140 -250 {lab=P2R}
-N 2340 -180 2340 -250 {lab=P2L}
-N 2180 -220 2180 -150 {lab=P3L}
-N 2180 -150 2180 -130 {lab=P3L}
-N 2180 -130 2180 -70 {lab=P3L}
-N 2300 -220 2300 -170 {lab=P3R}
-N 2300 -170 2300 -130 {lab=P3R}
-N 2300 -130 2300 -70 {lab=P3R}
-N 2080 -70 2080 -130 {lab=P3L}
-N 2080 -130 2140 -130 {lab=P3L}
-N 2140 -130 2180 -130 {lab=P3L}
-N 2140 -40 2140 -130 {lab=P3L}
-N 2300 -130 2340 -130 {lab=P3R}
-N 2340 -130 2400 -130 {lab=P3R}
-N 2400 -70 2400 -130 {lab=P3R}
-N 2340 -40 2340 -130 {lab=P3R}
-N 2300 -170 2040 -170 {lab=P3R}
-N 2040 -170 2040 -40 {lab=P3R}
-N 2180 -150 2440 -150 {lab=P3L}
-N 2440 -150 2580 -150 {lab=P3L}
-N 2440 -150 2440 -40 {lab=P3L}
-N 2300 -170 2740 -170 {lab=P3R}
-N 2080 -40 2090 -40 {lab=VSSA}
-N 2090 -40 2090 -10 {lab=VSSA}
-N 2090 -10 2080 -10 {lab=VSSA}
-N 2080 -10 2080 180 {lab=VSSA}
-N 2180 -40 2190 -40 {lab=VSSA}
-N 2190 -40 2190 -10 {lab=VSSA}
-N 2190 -10 2180 -10 {lab=VSSA}
-N 2180 -10 2180 180 {lab=VSSA}
-N 2300 -40 2290 -40 {lab=VSSA}
-N 2290 -40 2290 -10 {lab=VSSA}
-N 2290 -10 2300 -10 {lab=VSSA}
-N 2300 -10 2300 180 {lab=VSSA}
-N 2400 -40 2390 -40 {lab=VSSA}
-N 2390 -40 2390 -10 {lab=VSSA}
-N 2390 -10 2400 -10 {lab=VSSA}
-N 2400 -10 2400 180 {lab=VSSA}
-N 2480 -260 2480 -150 {lab=P3L}
-N 2640 -260 2640 -170 {lab=P3R}
-N 2520 -230 2520 -290 {lab=VDDA}
-N 2520 -290 2520 -500 {lab=VDDA}
-N 2680 -230 2680 -290 {lab=VDDA}
-N 2680 -290 2680 -500 {lab=VDDA}
-N 2580 -150 2580 -40 {lab=P3L}
-N 2740 -170 2740 -40 {lab=P3R}
-N 2620 -370 2620 -340 {lab=P4}
-N 2620 -340 2620 -70 {lab=P4}
-N 2580 -400 2580 -340 {lab=P4}
-N 2580 -340 2620 -340 {lab=P4}
-N 2620 -340 2740 -340 {lab=P4}
-N 2740 -340 2740 -400 {lab=P4}
-N 2780 -370 2780 -220 {lab=DX}
-N 2780 -220 2780 -70 {lab=DX}
-N 2620 -430 2620 -500 {lab=VDDA}
-N 2620 -400 2630 -400 {lab=VDDA}
-N 2630 -400 2630 -430 {lab=VDDA}
-N 2630 -430 2620 -430 {lab=VDDA}
-N 2780 -430 2780 -500 {lab=VDDA}
-N 2780 -400 2790 -400 {lab=VDDA}
-N 2790 -400 2790 -430 {lab=VDDA}
-N 2790 -430 2780 -430 {lab=VDDA}
-N 2620 -40 2630 -40 {lab=VSSA}
-N 2630 -40 2630 -10 {lab=VSSA}
-N 2630 -10 2620 -10 {lab=VSSA}
-N 2620 -10 2620 180 {lab=VSSA}
-N 2780 -40 2790 -40 {lab=VSSA}
-N 2790 -40 2790 -10 {lab=VSSA}
-N 2790 -10 2780 -10 {lab=VSSA}
-N 2780 -10 2780 180 {lab=VSSA}
-N 2860 -300 2860 -220 {lab=DX}
-N 2860 -220 2860 -140 {lab=DX}
-N 2780 -220 2860 -220 {lab=DX}
-N 2900 -270 2900 -220 {lab=DXB}
-N 2900 -220 2900 -170 {lab=DXB}
-N 2900 -330 2900 -500 {lab=VDDA}
-N 2900 -300 2910 -300 {lab=VDDA}
-N 2910 -300 2910 -330 {lab=VDDA}
-N 2910 -330 2900 -330 {lab=VDDA}
-N 2900 -110 2900 180 {lab=VSSA}
-N 2900 -140 2910 -140 {lab=VSSA}
-N 2910 -140 2910 -110 {lab=VSSA}
-N 2910 -110 2900 -110 {lab=VSSA}
-N 3020 -300 3020 -220 {lab=DXB}
-N 3020 -220 3020 -140 {lab=DXB}
-N 2900 -220 3020 -220 {lab=DXB}
-N 3060 -270 3060 -220 {lab=DXC}
-N 3060 -220 3060 -170 {lab=DXC}
-N 3060 -330 3060 -500 {lab=VDDA}
-N 3060 -300 3070 -300 {lab=VDDA}
-N 3070 -300 3070 -330 {lab=VDDA}
-N 3070 -330 3060 -330 {lab=VDDA}
-N 3060 -110 3060 180 {lab=VSSA}
-N 3060 -140 3070 -140 {lab=VSSA}
-N 3070 -140 3070 -110 {lab=VSSA}
-N 3070 -110 3060 -110 {lab=VSSA}
-N 3180 -300 3180 -220 {lab=DXC}
-N 3180 -220 3180 -140 {lab=DXC}
-N 3060 -220 3180 -220 {lab=DXC}
-N 3220 -270 3220 -220 {lab=DXD}
-N 3220 -220 3220 -170 {lab=DXD}
-N 3220 -330 3220 -500 {lab=VDDA}
-N 3220 -300 3230 -300 {lab=VDDA}
-N 3230 -300 3230 -330 {lab=VDDA}
-N 3230 -330 3220 -330 {lab=VDDA}
-N 3220 -110 3220 180 {lab=VSSA}
-N 3220 -140 3230 -140 {lab=VSSA}
-N 3230 -140 3230 -110 {lab=VSSA}
-N 3230 -110 3220 -110 {lab=VSSA}
-N 3340 -300 3340 -220 {lab=DXD}
-N 3340 -220 3340 -140 {lab=DXD}
-N 3220 -220 3340 -220 {lab=DXD}
-N 3380 -270 3380 -220 {lab=OUT}
-N 3380 -220 3380 -170 {lab=OUT}
-N 3380 -330 3380 -500 {lab=VDDA}
-N 3380 -300 3390 -300 {lab=VDDA}
-N 3390 -300 3390 -330 {lab=VDDA}
-N 3390 -330 3380 -330 {lab=VDDA}
-N 3380 -110 3380 180 {lab=VSSA}
-N 3380 -140 3390 -140 {lab=VSSA}
-N 3390 -140 3390 -110 {lab=VSSA}
-N 3390 -110 3380 -110 {lab=VSSA}
-N 3380 -220 3440 -220 {lab=OUT}
-N 2880 -10 2840 -10 {lab=DX}
-N 2840 -10 2840 -220 {lab=DX}
-N 2880 50 2880 60 {lab=DXB}
-N 2880 60 2920 60 {lab=DXB}
-N 2920 60 2920 -220 {lab=DXB}
-N -100 -500 20 -500 {lab=VDDA}
-N 20 -500 320 -500 {lab=VDDA}
-N 320 -500 720 -500 {lab=VDDA}
-N 720 -500 1120 -500 {lab=VDDA}
-N 1120 -500 1140 -500 {lab=VDDA}
-N 1140 -500 1320 -500 {lab=VDDA}
-N 1320 -500 1340 -500 {lab=VDDA}
-N 1340 -500 1720 -500 {lab=VDDA}
-N 1720 -500 2220 -500 {lab=VDDA}
-N 2220 -500 2520 -500 {lab=VDDA}
-N 2520 -500 2620 -500 {lab=VDDA}
-N 2620 -500 2680 -500 {lab=VDDA}
-N 2680 -500 2780 -500 {lab=VDDA}
-N 2780 -500 2900 -500 {lab=VDDA}
-N 2900 -500 3060 -500 {lab=VDDA}
-N 3060 -500 3220 -500 {lab=VDDA}
-N 3220 -500 3380 -500 {lab=VDDA}
-N -100 180 480 180 {lab=VSSA}
-N 480 180 520 180 {lab=VSSA}
-N 520 180 600 180 {lab=VSSA}
-N 600 180 640 180 {lab=VSSA}
-N 640 180 1080 180 {lab=VSSA}
-N 1080 180 1280 180 {lab=VSSA}
-N 1280 180 1680 180 {lab=VSSA}
-N 1680 180 1800 180 {lab=VSSA}
-N 1800 180 2080 180 {lab=VSSA}
-N 2080 180 2180 180 {lab=VSSA}
-N 2180 180 2300 180 {lab=VSSA}
-N 2300 180 2400 180 {lab=VSSA}
-N 2400 180 2620 180 {lab=VSSA}
-N 2620 180 2780 180 {lab=VSSA}
-N 2780 180 2900 180 {lab=VSSA}
-N 2900 180 3060 180 {lab=VSSA}
-N 3060 180 3220 180 {lab=VSSA}
-N 3220 180 3380 180 {lab=VSSA}
-C {devices/iopin.sym} -100 -500 0 0 {name=p1 lab=VDDA}
-C {devices/iopin.sym} -100 180 0 0 {name=p2 lab=VSSA}
-C {devices/ipin.sym} 180 -250 0 0 {name=p3 lab=VO}
-C {devices/ipin.sym} 880 -250 0 0 {name=p4 lab=IN}
-C {devices/ipin.sym} 480 -250 0 0 {name=p5 lab=VRM}
-C {devices/ipin.sym} 600 -250 0 0 {name=p6 lab=VB}
-C {devices/ipin.sym} -100 -460 0 0 {name=p7 lab=IBP}
-C {devices/ipin.sym} 1260 -270 0 0 {name=p8 lab=LEAD}
-C {devices/opin.sym} 3440 -220 0 0 {name=p9 lab=OUT}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=MBIAS
+comparator_lo.sch -- lower window comparator, differential-difference input
+============================================================} -40 -330 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -200 -160 0 0 {name=p1 lab=VDDA}
+C {devices/iopin.sym} -200 -130 0 0 {name=p2 lab=VSSA}
+C {devices/ipin.sym} -200 -100 0 0 {name=p3 lab=VO}
+C {devices/ipin.sym} -200 -70 0 0 {name=p4 lab=IN}
+C {devices/ipin.sym} -200 -40 0 0 {name=p5 lab=VRM}
+C {devices/ipin.sym} -200 -10 0 0 {name=p6 lab=VB}
+C {devices/ipin.sym} -200 20 0 0 {name=p7 lab=IBP}
+C {devices/opin.sym} -200 50 0 0 {name=p8 lab=OUT}
+T {Bias} 140 -220 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -160 0 0 {name=MBIAS
 l=4u
 w=4u
 ng=1
@@ -324,252 +24,379 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -400 0 0 {name=MTAILA
+C {devices/lab_pin.sym} 220 -130 2 0 {name=l1 sig_type=std_logic lab=IBP}
+C {devices/lab_pin.sym} 180 -160 0 0 {name=l2 sig_type=std_logic lab=IBP}
+C {devices/lab_pin.sym} 220 -190 2 0 {name=l3 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 220 -160 2 0 {name=l4 sig_type=std_logic lab=VDDA}
+T {W/L 4/4: 2 uA diode, long L for mirror accuracy} 310 -200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 40 0 0 {name=MTAILA
 l=4u
-w=10u
+w=7.2u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 -400 0 0 {name=MTAILB
+C {devices/lab_pin.sym} 220 70 2 0 {name=l5 sig_type=std_logic lab=TAILA}
+C {devices/lab_pin.sym} 180 40 0 0 {name=l6 sig_type=std_logic lab=IBP}
+C {devices/lab_pin.sym} 220 10 2 0 {name=l7 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 220 40 2 0 {name=l8 sig_type=std_logic lab=VDDA}
+T {W/L 7.2/4: 3.6 uA tail of the VO/VRM pair} 310 0 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 240 0 0 {name=MTAILB
 l=4u
-w=10u
+w=7.2u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -400 0 0 {name=MLS
+C {devices/lab_pin.sym} 220 270 2 0 {name=l9 sig_type=std_logic lab=TAILB}
+C {devices/lab_pin.sym} 180 240 0 0 {name=l10 sig_type=std_logic lab=IBP}
+C {devices/lab_pin.sym} 220 210 2 0 {name=l11 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 220 240 2 0 {name=l12 sig_type=std_logic lab=VDDA}
+T {W/L 7.2/4: 3.6 uA tail of the IN/VB pair} 310 200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 440 0 0 {name=MTAIL2
 l=4u
-w=1u
+w=6u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -400 0 0 {name=MRS
+C {devices/lab_pin.sym} 220 470 2 0 {name=l13 sig_type=std_logic lab=TAIL2}
+C {devices/lab_pin.sym} 180 440 0 0 {name=l14 sig_type=std_logic lab=IBP}
+C {devices/lab_pin.sym} 220 410 2 0 {name=l15 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 220 440 2 0 {name=l16 sig_type=std_logic lab=VDDA}
+T {W/L 6/4: 3 uA tail of the second stage} 310 400 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 640 0 0 {name=MTAIL3
 l=4u
-w=1u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -400 0 0 {name=MTAIL2
-l=4u
-w=12u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -400 0 0 {name=MTAIL3
-l=4u
-w=14u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 -250 0 0 {name=MVO
-l=0.7u
-w=56u
-ng=4
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 -250 0 1 {name=MVRM
-l=0.7u
-w=56u
-ng=4
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 660 -250 0 0 {name=MVB
-l=0.7u
-w=56u
-ng=4
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 820 -250 0 1 {name=MIN
-l=0.7u
-w=56u
-ng=4
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -80 0 0 {name=MCL
-l=0.5u
-w=16u
-ng=2
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 -80 0 1 {name=MCR
-l=0.5u
-w=16u
-ng=2
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/rppd.sym} 520 40 0 0 {name=RL w=0.5e-6 l=77e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 600 40 0 0 {name=RR w=0.5e-6 l=77e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -250 0 0 {name=MLC
-l=1u
-w=8u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -250 0 0 {name=MRC
-l=1u
-w=8u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cmim.sym} 1200 -300 0 0 {name=CLEAD model=cap_cmim w=13.5e-6 l=13.5e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1660 -250 0 0 {name=M2L
-l=0.5u
-w=12u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1820 -250 0 1 {name=M2R
-l=0.5u
-w=12u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/rppd.sym} 1680 -100 0 0 {name=R2L w=0.5e-6 l=128e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1800 -100 0 0 {name=R2R w=0.5e-6 l=128e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2160 -250 0 0 {name=M3L
-l=0.5u
 w=4u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 2320 -250 0 1 {name=M3R
-l=0.5u
+C {devices/lab_pin.sym} 220 670 2 0 {name=l17 sig_type=std_logic lab=TAIL3}
+C {devices/lab_pin.sym} 180 640 0 0 {name=l18 sig_type=std_logic lab=IBP}
+C {devices/lab_pin.sym} 220 610 2 0 {name=l19 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 220 640 2 0 {name=l20 sig_type=std_logic lab=VDDA}
+T {W/L 4/4: 2 uA tail of the third stage} 310 600 0 0 0.25 0.25 {}
+T {Input pairs} 660 -220 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 -160 0 0 {name=MVO
+l=4u
+w=12u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 -130 2 0 {name=l21 sig_type=std_logic lab=XL}
+C {devices/lab_pin.sym} 700 -160 0 0 {name=l22 sig_type=std_logic lab=VO}
+C {devices/lab_pin.sym} 740 -190 2 0 {name=l23 sig_type=std_logic lab=TAILA}
+C {devices/lab_pin.sym} 740 -160 2 0 {name=l24 sig_type=std_logic lab=VDDA}
+T {W/L 12/4: 48 um2 for 0.65 mV sigma} 830 -200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 40 0 0 {name=MVRM
+l=4u
+w=12u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 70 2 0 {name=l25 sig_type=std_logic lab=XR}
+C {devices/lab_pin.sym} 700 40 0 0 {name=l26 sig_type=std_logic lab=VRM}
+C {devices/lab_pin.sym} 740 10 2 0 {name=l27 sig_type=std_logic lab=TAILA}
+C {devices/lab_pin.sym} 740 40 2 0 {name=l28 sig_type=std_logic lab=VDDA}
+T {W/L 12/4: matches MVO} 830 0 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 240 0 0 {name=MIN
+l=4u
+w=12u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 270 2 0 {name=l29 sig_type=std_logic lab=XR}
+C {devices/lab_pin.sym} 700 240 0 0 {name=l30 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 740 210 2 0 {name=l31 sig_type=std_logic lab=TAILB}
+C {devices/lab_pin.sym} 740 240 2 0 {name=l32 sig_type=std_logic lab=VDDA}
+T {W/L 12/4: matches MVO} 830 200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 440 0 0 {name=MVB
+l=4u
+w=12u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 470 2 0 {name=l33 sig_type=std_logic lab=XL}
+C {devices/lab_pin.sym} 700 440 0 0 {name=l34 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 740 410 2 0 {name=l35 sig_type=std_logic lab=TAILB}
+C {devices/lab_pin.sym} 740 440 2 0 {name=l36 sig_type=std_logic lab=VDDA}
+T {W/L 12/4: matches MVO} 830 400 0 0 0.25 0.25 {}
+T {Cascodes and load} 1180 -220 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1240 -160 0 0 {name=MCASL
+l=0.45u
 w=4u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 2160 -40 0 0 {name=M3DL
-l=0.6u
-w=1.25u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2060 -40 0 0 {name=M3XL
-l=0.6u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2320 -40 0 1 {name=M3DR
-l=0.6u
-w=1.25u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2420 -40 0 1 {name=M3XR
-l=0.6u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -260 0 0 {name=MCAPL
-l=1u
-w=0.6u
+C {devices/lab_pin.sym} 1260 -130 2 0 {name=l37 sig_type=std_logic lab=P1L}
+C {devices/lab_pin.sym} 1220 -160 0 0 {name=l38 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1260 -190 2 0 {name=l39 sig_type=std_logic lab=XL}
+C {devices/lab_pin.sym} 1260 -160 2 0 {name=l40 sig_type=std_logic lab=VDDA}
+T {W/L 4/0.45: gate on VSSA, hides the input drains from P1L} 1350 -200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1240 40 0 0 {name=MCASR
+l=0.45u
+w=4u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 2660 -260 0 0 {name=MCAPR
+C {devices/lab_pin.sym} 1260 70 2 0 {name=l41 sig_type=std_logic lab=P1R}
+C {devices/lab_pin.sym} 1220 40 0 0 {name=l42 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1260 10 2 0 {name=l43 sig_type=std_logic lab=XR}
+C {devices/lab_pin.sym} 1260 40 2 0 {name=l44 sig_type=std_logic lab=VDDA}
+T {W/L 4/0.45: matches MCASL} 1350 0 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1240 240 0 0 {name=RLOADL
+w=0.5u
+l=440u
+model=rppd
+body=VSSA
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1240 210 2 0 {name=l45 sig_type=std_logic lab=P1L}
+C {devices/lab_pin.sym} 1240 270 2 0 {name=l46 sig_type=std_logic lab=VSSA}
+T {W/L 0.5/440: 230 kOhm, 0.8 V rise, gain x3.4} 1350 200 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1240 440 0 0 {name=RLOADR
+w=0.5u
+l=440u
+model=rppd
+body=VSSA
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1240 410 2 0 {name=l47 sig_type=std_logic lab=P1R}
+C {devices/lab_pin.sym} 1240 470 2 0 {name=l48 sig_type=std_logic lab=VSSA}
+T {W/L 0.5/440: matches RLOADL} 1350 400 0 0 0.25 0.25 {}
+T {Second stage} 1700 -220 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 -160 0 0 {name=MPAIR2L
 l=1u
-w=0.6u
+w=6u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 -40 0 0 {name=M4L
-l=0.6u
+C {devices/lab_pin.sym} 1780 -130 2 0 {name=l49 sig_type=std_logic lab=P2L}
+C {devices/lab_pin.sym} 1740 -160 0 0 {name=l50 sig_type=std_logic lab=P1R}
+C {devices/lab_pin.sym} 1780 -190 2 0 {name=l51 sig_type=std_logic lab=TAIL2}
+C {devices/lab_pin.sym} 1780 -160 2 0 {name=l52 sig_type=std_logic lab=VDDA}
+T {W/L 6/1: offset share 0.5 mV after the first-stage gain} 1870 -200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 40 0 0 {name=MPAIR2R
+l=1u
+w=6u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1780 70 2 0 {name=l53 sig_type=std_logic lab=P2R}
+C {devices/lab_pin.sym} 1740 40 0 0 {name=l54 sig_type=std_logic lab=P1L}
+C {devices/lab_pin.sym} 1780 10 2 0 {name=l55 sig_type=std_logic lab=TAIL2}
+C {devices/lab_pin.sym} 1780 40 2 0 {name=l56 sig_type=std_logic lab=VDDA}
+T {W/L 6/1: matches MPAIR2L} 1870 0 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 240 0 0 {name=MLOAD2L
+l=1.5u
+w=1.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1780 210 2 0 {name=l57 sig_type=std_logic lab=P2L}
+C {devices/lab_pin.sym} 1740 240 0 0 {name=l58 sig_type=std_logic lab=P2L}
+C {devices/lab_pin.sym} 1780 270 2 0 {name=l59 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1780 240 2 0 {name=l60 sig_type=std_logic lab=VSSA}
+T {W/L 1.5/1.5: diode, area against offset} 1870 200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 440 0 0 {name=MLOAD2R
+l=1.5u
+w=1.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1780 410 2 0 {name=l61 sig_type=std_logic lab=P2R}
+C {devices/lab_pin.sym} 1740 440 0 0 {name=l62 sig_type=std_logic lab=P2R}
+C {devices/lab_pin.sym} 1780 470 2 0 {name=l63 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1780 440 2 0 {name=l64 sig_type=std_logic lab=VSSA}
+T {W/L 1.5/1.5: matches MLOAD2L} 1870 400 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 640 0 0 {name=MCROSS2L
+l=1.5u
+w=0.75u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1780 610 2 0 {name=l65 sig_type=std_logic lab=P2L}
+C {devices/lab_pin.sym} 1740 640 0 0 {name=l66 sig_type=std_logic lab=P2R}
+C {devices/lab_pin.sym} 1780 670 2 0 {name=l67 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1780 640 2 0 {name=l68 sig_type=std_logic lab=VSSA}
+T {W/L 0.75/1.5: half the diode, gain x2, no hysteresis} 1870 600 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 840 0 0 {name=MCROSS2R
+l=1.5u
+w=0.75u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1780 810 2 0 {name=l69 sig_type=std_logic lab=P2R}
+C {devices/lab_pin.sym} 1740 840 0 0 {name=l70 sig_type=std_logic lab=P2L}
+C {devices/lab_pin.sym} 1780 870 2 0 {name=l71 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1780 840 2 0 {name=l72 sig_type=std_logic lab=VSSA}
+T {W/L 0.75/1.5: matches MCROSS2L} 1870 800 0 0 0.25 0.25 {}
+T {Third stage} 2220 -220 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2280 -160 0 0 {name=MPAIR3L
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2300 -130 2 0 {name=l73 sig_type=std_logic lab=P3L}
+C {devices/lab_pin.sym} 2260 -160 0 0 {name=l74 sig_type=std_logic lab=P2R}
+C {devices/lab_pin.sym} 2300 -190 2 0 {name=l75 sig_type=std_logic lab=TAIL3}
+C {devices/lab_pin.sym} 2300 -160 2 0 {name=l76 sig_type=std_logic lab=VDDA}
+T {W/L 4/1: small, after two gain stages} 2390 -200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2280 40 0 0 {name=MPAIR3R
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2300 70 2 0 {name=l77 sig_type=std_logic lab=P3R}
+C {devices/lab_pin.sym} 2260 40 0 0 {name=l78 sig_type=std_logic lab=P2L}
+C {devices/lab_pin.sym} 2300 10 2 0 {name=l79 sig_type=std_logic lab=TAIL3}
+C {devices/lab_pin.sym} 2300 40 2 0 {name=l80 sig_type=std_logic lab=VDDA}
+T {W/L 4/1: matches MPAIR3L} 2390 0 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2280 240 0 0 {name=MLOAD3L
+l=0.8u
 w=0.8u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 2760 -40 0 0 {name=M4R
-l=0.6u
+C {devices/lab_pin.sym} 2300 210 2 0 {name=l81 sig_type=std_logic lab=P3L}
+C {devices/lab_pin.sym} 2260 240 0 0 {name=l82 sig_type=std_logic lab=P3L}
+C {devices/lab_pin.sym} 2300 270 2 0 {name=l83 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 2300 240 2 0 {name=l84 sig_type=std_logic lab=VSSA}
+T {W/L 0.8/0.8: diode, short L for speed} 2390 200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2280 440 0 0 {name=MLOAD3R
+l=0.8u
 w=0.8u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -400 0 0 {name=M4PD
-l=0.45u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2760 -400 0 0 {name=M4PO
-l=0.45u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2880 -300 0 0 {name=MI1P
-l=3u
-w=0.6u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2880 -140 0 0 {name=MI1N
-l=3u
-w=0.3u
+C {devices/lab_pin.sym} 2300 410 2 0 {name=l85 sig_type=std_logic lab=P3R}
+C {devices/lab_pin.sym} 2260 440 0 0 {name=l86 sig_type=std_logic lab=P3R}
+C {devices/lab_pin.sym} 2300 470 2 0 {name=l87 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 2300 440 2 0 {name=l88 sig_type=std_logic lab=VSSA}
+T {W/L 0.8/0.8: matches MLOAD3L} 2390 400 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2280 640 0 0 {name=MCROSS3L
+l=0.8u
+w=0.4u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 3040 -300 0 0 {name=MI2P
+C {devices/lab_pin.sym} 2300 610 2 0 {name=l89 sig_type=std_logic lab=P3L}
+C {devices/lab_pin.sym} 2260 640 0 0 {name=l90 sig_type=std_logic lab=P3R}
+C {devices/lab_pin.sym} 2300 670 2 0 {name=l91 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 2300 640 2 0 {name=l92 sig_type=std_logic lab=VSSA}
+T {W/L 0.4/0.8: half the diode, no hysteresis} 2390 600 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2280 840 0 0 {name=MCROSS3R
+l=0.8u
+w=0.4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2300 810 2 0 {name=l93 sig_type=std_logic lab=P3R}
+C {devices/lab_pin.sym} 2260 840 0 0 {name=l94 sig_type=std_logic lab=P3L}
+C {devices/lab_pin.sym} 2300 870 2 0 {name=l95 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 2300 840 2 0 {name=l96 sig_type=std_logic lab=VSSA}
+T {W/L 0.4/0.8: matches MCROSS3L} 2390 800 0 0 0.25 0.25 {}
+T {Output stage} 2740 -220 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 -160 0 0 {name=MDOWN
+l=0.8u
+w=0.8u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2820 -190 2 0 {name=l97 sig_type=std_logic lab=DEC}
+C {devices/lab_pin.sym} 2780 -160 0 0 {name=l98 sig_type=std_logic lab=P3R}
+C {devices/lab_pin.sym} 2820 -130 2 0 {name=l99 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 2820 -160 2 0 {name=l100 sig_type=std_logic lab=VSSA}
+T {W/L 0.8/0.8: 1:1 copy of MLOAD3R} 2910 -200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 40 0 0 {name=MCOPY
+l=0.8u
+w=0.8u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2820 10 2 0 {name=l101 sig_type=std_logic lab=MIR}
+C {devices/lab_pin.sym} 2780 40 0 0 {name=l102 sig_type=std_logic lab=P3L}
+C {devices/lab_pin.sym} 2820 70 2 0 {name=l103 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 2820 40 2 0 {name=l104 sig_type=std_logic lab=VSSA}
+T {W/L 0.8/0.8: 1:1 copy of MLOAD3L} 2910 0 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 240 0 0 {name=MMIRD
+l=0.45u
+w=1.2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2820 270 2 0 {name=l105 sig_type=std_logic lab=MIR}
+C {devices/lab_pin.sym} 2780 240 0 0 {name=l106 sig_type=std_logic lab=MIR}
+C {devices/lab_pin.sym} 2820 210 2 0 {name=l107 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2820 240 2 0 {name=l108 sig_type=std_logic lab=VDDA}
+T {W/L 1.2/0.45: small mirror, low node capacitance} 2910 200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 440 0 0 {name=MUP
+l=0.45u
+w=1.2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2820 470 2 0 {name=l109 sig_type=std_logic lab=DEC}
+C {devices/lab_pin.sym} 2780 440 0 0 {name=l110 sig_type=std_logic lab=MIR}
+C {devices/lab_pin.sym} 2820 410 2 0 {name=l111 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2820 440 2 0 {name=l112 sig_type=std_logic lab=VDDA}
+T {W/L 1.2/0.45: matches MMIRD} 2910 400 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 640 0 0 {name=MINV1P
 l=0.45u
 w=0.6u
 ng=1
@@ -577,7 +404,12 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 3040 -140 0 0 {name=MI2N
+C {devices/lab_pin.sym} 2820 670 2 0 {name=l113 sig_type=std_logic lab=OUTB}
+C {devices/lab_pin.sym} 2780 640 0 0 {name=l114 sig_type=std_logic lab=DEC}
+C {devices/lab_pin.sym} 2820 610 2 0 {name=l115 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2820 640 2 0 {name=l116 sig_type=std_logic lab=VDDA}
+T {W/L 0.6/0.45: small first inverter, light on DEC} 2910 600 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 840 0 0 {name=MINV1N
 l=0.45u
 w=0.3u
 ng=1
@@ -585,141 +417,34 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -300 0 0 {name=MI3P
+C {devices/lab_pin.sym} 2820 810 2 0 {name=l117 sig_type=std_logic lab=OUTB}
+C {devices/lab_pin.sym} 2780 840 0 0 {name=l118 sig_type=std_logic lab=DEC}
+C {devices/lab_pin.sym} 2820 870 2 0 {name=l119 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 2820 840 2 0 {name=l120 sig_type=std_logic lab=VSSA}
+T {W/L 0.3/0.45: minimum} 2910 800 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 1040 0 0 {name=MINV2P
 l=0.45u
-w=1u
+w=1.2u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 3200 -140 0 0 {name=MI3N
+C {devices/lab_pin.sym} 2820 1070 2 0 {name=l121 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 2780 1040 0 0 {name=l122 sig_type=std_logic lab=OUTB}
+C {devices/lab_pin.sym} 2820 1010 2 0 {name=l123 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2820 1040 2 0 {name=l124 sig_type=std_logic lab=VDDA}
+T {W/L 1.2/0.45: drives 10 fF and wire in 1 ns} 2910 1000 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 1240 0 0 {name=MINV2N
 l=0.45u
-w=0.5u
+w=0.6u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 3360 -300 0 0 {name=MI4P
-l=0.45u
-w=2u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3360 -140 0 0 {name=MI4N
-l=0.45u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/rhigh.sym} 2880 20 0 0 {name=RFB w=0.5u l=92u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {devices/lab_wire.sym} 320 -310 0 0 {name=l1 sig_type=std_logic lab=TAILA}
-C {devices/lab_wire.sym} 720 -310 0 0 {name=l2 sig_type=std_logic lab=TAILB}
-C {devices/lab_wire.sym} 680 -180 0 0 {name=l3 sig_type=std_logic lab=XL}
-C {devices/lab_wire.sym} 800 -160 0 0 {name=l4 sig_type=std_logic lab=XR}
-C {devices/lab_wire.sym} 1120 -330 0 0 {name=l5 sig_type=std_logic lab=LS}
-C {devices/lab_wire.sym} 1320 -330 0 0 {name=l6 sig_type=std_logic lab=RS}
-C {devices/lab_wire.sym} 1840 -20 0 0 {name=l7 sig_type=std_logic lab=P1L}
-C {devices/lab_wire.sym} 1640 0 0 0 {name=l8 sig_type=std_logic lab=P1R}
-C {devices/lab_wire.sym} 1720 -310 0 0 {name=l9 sig_type=std_logic lab=TAIL2}
-C {devices/lab_wire.sym} 1680 -180 0 0 {name=l10 sig_type=std_logic lab=P2L}
-C {devices/lab_wire.sym} 1800 -160 0 0 {name=l11 sig_type=std_logic lab=P2R}
-C {devices/lab_wire.sym} 2220 -310 0 0 {name=l12 sig_type=std_logic lab=TAIL3}
-C {devices/lab_wire.sym} 2080 -130 0 0 {name=l13 sig_type=std_logic lab=P3L}
-C {devices/lab_wire.sym} 2400 -130 0 0 {name=l14 sig_type=std_logic lab=P3R}
-C {devices/lab_wire.sym} 2620 -340 0 0 {name=l15 sig_type=std_logic lab=P4}
-C {devices/lab_wire.sym} 2780 -220 0 0 {name=l16 sig_type=std_logic lab=DX}
-C {devices/lab_wire.sym} 2900 -220 0 0 {name=l17 sig_type=std_logic lab=DXB}
-C {devices/lab_wire.sym} 3060 -220 0 0 {name=l18 sig_type=std_logic lab=DXC}
-C {devices/lab_wire.sym} 3220 -220 0 0 {name=l19 sig_type=std_logic lab=DXD}
-T {W/L 4/4: diode of the 2 uA
-bias, long L for the mirrors} 35 -445 0 0 0.15 0.15 {}
-T {W/L 10/4: 5 uA tail,
-VO/VRM pair} 335 -445 0 0 0.15 0.15 {}
-T {W/L 10/4: 5 uA tail,
-IN/VB pair, equal gm} 735 -445 0 0 0.15 0.15 {}
-T {W/L 1/4: 0.5 uA, lead
-saturates at 2 mV/ns} 1135 -445 0 0 0.15 0.15 {}
-T {W/L 1/4: 0.5 uA,
-copy of MLS} 1335 -445 0 0 0.15 0.15 {}
-T {W/L 12/4: 6 uA,
-second stage} 1735 -445 0 0 0.15 0.15 {}
-T {W/L 14/4: 7 uA,
-cross-coupled stage} 2235 -445 0 0 0.15 0.15 {}
-T {W/L 56/0.7, 4 fingers:
-39 um2 for offset} 295 -295 0 0 0.15 0.15 {}
-T {W/L 56/0.7, 4 fingers:
-39 um2 for offset} 450 -295 0 0 0.15 0.15 {}
-T {W/L 56/0.7, 4 fingers:
-39 um2 for offset} 695 -295 0 0 0.15 0.15 {}
-T {W/L 56/0.7, 4 fingers:
-39 um2 for offset} 850 -295 0 0 0.15 0.15 {}
-T {W/L 16/0.5, 2 fingers: cascode
-keeps the pair drains off P1L} 535 -125 0 0 0.15 0.15 {}
-T {W/L 16/0.5, 2 fingers: cascode
-keeps the pair drains off P1R} 650 -125 0 0 0.15 0.15 {}
-T {0.5/77: 40 kOhm,
-A1 = 2} 540 20 0 0 0.15 0.15 {}
-T {0.5/77: 40 kOhm,
-A1 = 2} 620 20 0 0 0.15 0.15 {}
-T {W/L 8/1: common gate,
-keeps Clead off P1R} 1135 -295 0 0 0.15 0.15 {}
-T {W/L 8/1: matches MLC
-without the lead} 1335 -295 0 0 0.15 0.15 {}
-T {13.5 x 13.5: 0.27 pF,
-advance Clead/gm1 = 5 ns} 1220 -320 0 0 0.15 0.15 {}
-T {W/L 12/0.5: 6 um2, offset
-divided by A1} 1695 -295 0 0 0.15 0.15 {}
-T {W/L 12/0.5: 6 um2, offset
-divided by A1} 1850 -295 0 0 0.15 0.15 {}
-T {0.5/128: 67 kOhm,
-A2 = 3} 1700 -120 0 0 0.15 0.15 {}
-T {0.5/128: 67 kOhm,
-A2 = 3} 1820 -120 0 0 0.15 0.15 {}
-T {W/L 4/0.5: light
-load on P2} 2195 -295 0 0 0.15 0.15 {}
-T {W/L 4/0.5: light
-load on P2} 2350 -295 0 0 0.15 0.15 {}
-T {1.25/0.6:
-diode clamp} 2195 -85 0 0 0.15 0.15 {}
-T {1.25/0.6:
-diode clamp} 2350 -85 0 0 0.15 0.15 {}
-T {1/0.6: cross,
-0.8 of diode} 2095 -85 0 0 0.15 0.15 {}
-T {1/0.6: cross,
-0.8 of diode} 2450 -85 0 0 0.15 0.15 {}
-T {0.8/0.6: copy
-of M3DL} 2635 -85 0 0 0.15 0.15 {}
-T {0.8/0.6: copy
-of M3DR} 2795 -85 0 0 0.15 0.15 {}
-T {0.5/0.45: small
-mirror, low DX load} 2635 -445 0 0 0.15 0.15 {}
-T {0.5/0.45: small
-mirror, low DX load} 2795 -445 0 0 0.15 0.15 {}
-T {rhigh 0.5/92: 300 kOhm
-feedback, bounds the gain} 2900 0 0 0 0.15 0.15 {}
-T {W/L 0.6/1: 4 fF, makes
-the clamped swing visible} 2535 -305 0 0 0.15 0.15 {}
-T {W/L 0.6/1:
-matches MCAPL} 2695 -305 0 0 0.15 0.15 {}
-T {0.6/3: long, about 10 uA
-at its threshold} 2915 -345 0 0 0.15 0.15 {}
-T {0.3/3: matches
-MI1P} 2915 -185 0 0 0.15 0.15 {}
-T {0.6/0.45: minimum
-inverter} 3075 -345 0 0 0.15 0.15 {}
-T {0.3/0.45: minimum
-inverter} 3075 -185 0 0 0.15 0.15 {}
-T {1/0.45: fanout
-of about 2} 3235 -345 0 0 0.15 0.15 {}
-T {0.5/0.45: fanout
-of about 2} 3235 -185 0 0 0.15 0.15 {}
-T {2/0.45: drives the
-flip-control latch} 3395 -345 0 0 0.15 0.15 {}
-T {1/0.45: 0.2 ns
-edge into 15 fF} 3395 -185 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2820 1210 2 0 {name=l125 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 2780 1240 0 0 {name=l126 sig_type=std_logic lab=OUTB}
+C {devices/lab_pin.sym} 2820 1270 2 0 {name=l127 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 2820 1240 2 0 {name=l128 sig_type=std_logic lab=VSSA}
+T {W/L 0.6/0.45: balanced edges} 2910 1200 0 0 0.25 0.25 {}

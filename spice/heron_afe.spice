@@ -19,8 +19,8 @@ xcore    VDDA VSSA VB IN VOUT IB_OTA
 * --------------------------------------------------------------------------
 *  Window comparators and flip control
 * --------------------------------------------------------------------------
-xcmphi   VDDA VSSA VOUT IN VRP VB IB_CH VOUT CPH             comparator_hi
-xcmplo   VDDA VSSA VOUT IN VRM VB IB_CL VOUT CPL             comparator_lo
+xcmphi   VDDA VSSA VOUT IN VRP VB IB_CH CPH                  comparator_hi
+xcmplo   VDDA VSSA VOUT IN VRM VB IB_CL CPL                  comparator_lo
 xflip    VDDA VSSA CPH CPL RNG IB_FC UP33 DOWN33 RANGE33
 +        SH0 SH0B SH1 SH1B SL0 SL0B SL1 SL1B                 flip_control
 

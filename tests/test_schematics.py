@@ -6,8 +6,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import pytest
-
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPTS = ROOT / "tools" / "schematics"
 FLIP_CELLS = ["direction_arbiter", "blanking_timer", "toggle_flop", "gate_driver", "flip_control"]
@@ -16,13 +14,6 @@ FLIP_CELLS = ["direction_arbiter", "blanking_timer", "toggle_flop", "gate_driver
 def run(script, target):
     subprocess.run([sys.executable, str(SCRIPTS / script), str(target)], check=True,
                    cwd=ROOT, capture_output=True, text=True)
-
-
-@pytest.mark.parametrize("cell", ["comparator_hi", "comparator_lo"])
-def test_comparator_schematic_is_its_script_output(tmp_path, cell):
-    target = tmp_path / f"{cell}.sch"
-    run(f"{cell}.py", target)
-    assert target.read_text() == (ROOT / "sch" / f"{cell}.sch").read_text()
 
 
 def test_flip_control_cells_are_their_script_output(tmp_path):

@@ -24,8 +24,8 @@ xbias    vdda 0 ibias ib_ota ib_ch ib_cl ib_fc               bias
 * ==========================================================================
 
 xcore    vdda 0 vb in vout ib_ota sh0 sh0b sh1 sh1b sl0 sl0b sl1 sl1b  heron_core
-xcmphi   vdda 0 vout in vrp vb ib_ch vout cph                comparator_hi
-xcmplo   vdda 0 vout in vrm vb ib_cl vout cpl                comparator_lo
+xcmphi   vdda 0 vout in vrp vb ib_ch cph                     comparator_hi
+xcmplo   vdda 0 vout in vrm vb ib_cl cpl                     comparator_lo
 xwcph    cph       0        cparasitic C=8f
 xwcpl    cpl       0        cparasitic C=8f
 cmon     vout      0        1p
@@ -69,10 +69,9 @@ xwsl1b   sl1b      0        cparasitic C=6f
 
 .ic v(vout)=1.25 v(in)=1.25 v(xfc.phase)=0 v(trigger_up)=0
 + v(xcore.cha)=1.25 v(xcore.chb)=1.25 v(xcore.cla)=1.25 v(xcore.clb)=1.25
-* The comparators' clamped stages swing on a few fF. A looser charge
-* tolerance hides them from the step control, and Newton then fails on a
-* step that holds a whole comparator edge.
-.options method=gear reltol=1e-4 klu chgtol=1e-16
+* Small logic nodes in the flip control and the comparators need a tight
+* charge tolerance, or the step control misses an edge at a slow crossing.
+.options method=gear reltol=1e-4 klu chgtol=1e-15
 * The plates of the open quad float by design and have no DC path in the
 * device models.
 .options rshunt=1e12

@@ -48,8 +48,8 @@ vin      in_src    0        1.25
 rin      in_src    in       1k
 cin      in        0        10p
 
-xcmphi   vdda 0 vo in vrp vb ib_ch vo cph                    comparator_hi
-xcmplo   vdda 0 vo in vrm vb ib_cl vo cpl                    comparator_lo
+xcmphi   vdda 0 vo in vrp vb ib_ch cph                       comparator_hi
+xcmplo   vdda 0 vo in vrm vb ib_cl cpl                       comparator_lo
 xwvo     vo        0        cparasitic C=30f
 xwin     in        0        cparasitic C=25f
 xwvb     vb        0        cparasitic C=30f
@@ -85,10 +85,9 @@ xwsl1b   sl1b      0        cparasitic C=6f
 
 .ic v(xfc.phase)=0 v(cph)=0 v(cpl)=0
 + v(xcore.cha)=1.25 v(xcore.chb)=1.25 v(xcore.cla)=1.25 v(xcore.clb)=1.25
-* The comparators' clamped stages swing on a few fF. A looser charge
-* tolerance hides them from the step control, and Newton then fails on a
-* step that holds a whole comparator edge.
-.options method=gear reltol=1e-4 klu chgtol=1e-16
+* Small logic nodes in the flip control and the comparators need a tight
+* charge tolerance, or the step control misses an edge at a slow crossing.
+.options method=gear reltol=1e-4 klu chgtol=1e-15
 .options rshunt=1e12
 
 * ==========================================================================

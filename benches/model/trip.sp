@@ -27,8 +27,8 @@ xdfc     ib_fc ib_fc 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1     $ flip-control bias
 vin      in        0        1.25
 vvohi    vohi      0        1.75
 vvolo    volo      0        0.75
-xcmphi   vdda 0 vohi in vrp vb ib_ch vohi cph                comparator_hi
-xcmplo   vdda 0 volo in vrm vb ib_cl volo cpl                comparator_lo
+xcmphi   vdda 0 vohi in vrp vb ib_ch cph                     comparator_hi
+xcmplo   vdda 0 volo in vrm vb ib_cl cpl                     comparator_lo
 xldhn    0 cph 0 0           sg13_hv_nmos w=3u l=0.45u
 xldhp    vdda cph vdda vdda  sg13_hv_pmos w=2u l=0.45u
 xldln    0 cpl 0 0           sg13_hv_nmos w=1.5u l=0.45u

@@ -41,10 +41,10 @@ The analog macro `heron_afe` (spice/heron_afe.spice) instantiates the drawn
 core `heron_core` and the leaf schematics in sch/. The core holds the OTA,
 the hourglass switch and the capacitor bank, and is drawn by
 layout/heron_core.py with IHP's PCells. The logic `heron_logic` is in rtl/.
-The schematics of both comparators and of the flip-control cells are
-written with their wires by the scripts in tools/schematics from device
-tables with a reason beside each size (`make schematics`), and a test holds
-the committed schematics to their scripts.
+The schematics of the flip-control cells are written with their wires by
+tools/schematics/flip_control.py from device tables with a reason beside
+each size (`make schematics`), and a test holds the committed schematics
+to the script.
 
 ## Results
 
@@ -208,7 +208,7 @@ is listed in signoff/pending.
 | `make signoff` | `signoff run signoff/heron.toml` |
 | `make budget` | the ngspice time of the last sign-off run, bench by bench |
 | `make negative` | the negative transfer at every corner, written into doc/negative_transfer.rst |
-| `make schematics` | rewrites the comparator and flip-control schematics from tools/schematics |
+| `make schematics` | rewrites the flip-control schematics from tools/schematics |
 | `make model CORNER=slow` | the model's block simulations, fit, agreement and dynamic range at one corner |
 | `make model-records` | the model's full transfer and long zero-input records from the last fitted values |
 | `make flow` | the stock OpenROAD flow of heron_logic at 4 MHz, with derated slack |
