@@ -127,11 +127,20 @@ overrange: all
 NEGATIVE := $(BUILD)/negative
 NEGATIVE_POINTS := 50e-9 100e-9 200e-9 500e-9 1e-6 2e-6 5e-6
 
+# The three corners run side by side in one signoff sim, each as one
+# ngspice run. signoff sim exits with 1 when a row is missed, and the
+# linearity row is fitted to negative rates here, so a miss of that row
+# alone is a result; any other failure, or a run that gave no value, stops
+# the target.
 negative: all
+	mkdir -p $(NEGATIVE)
+	signoff sim $(CONFIG) linearity --corner tt,slow,fast --at polarity=-1 --samples 0 \
+	  --out $(NEGATIVE)/sim > $(NEGATIVE)/sim.log 2>&1; status=$$?; cat $(NEGATIVE)/sim.log; \
+	if grep -q -i "no value\|error" $(NEGATIVE)/sim.log; then exit 1; fi; \
+	if [ $$status -ne 0 ] && ! grep -q "^row linearity, missed" $(NEGATIVE)/sim.log; then exit 1; fi
 	for corner in tt slow fast; do \
-	  signoff sim $(CONFIG) linearity --corner $$corner --at polarity=-1 --samples 0 \
-	    --out $(NEGATIVE)/$$corner || exit 1; \
-	  runs=$(NEGATIVE)/$$corner/spec/linearity/$$corner; index=0; points=; \
+	  runs=$(NEGATIVE)/sim/spec/linearity/$${corner}_polarity_-1.0; index=0; points=; \
+	  [ -d $$runs ] || { echo "negative: no runs in $$runs" >&2; exit 1; }; \
 	  for current in $(NEGATIVE_POINTS); do \
 	    points="$$points -$$current=$$runs/flips_$$index"; index=$$((index + 1)); \
 	  done; \

@@ -190,6 +190,21 @@ attempts at a row still missed are numbered as attempts.
    path of each driver delays only the make, which gives 1.24 to 1.70 ns
    (``flip_control``, tt, slow and fast).
 
+1.23 Expiry of the blanking timer at the converter level
+   In the sign-off run of 578317f the power deck at tt stopped at the end
+   of the first blanking after its first flip (``Timestep too small; time
+   = 1.73684e-06, timestep = 1.25e-20: trouble with node "vdda"``), and the
+   dead-zone run at fast and 70 C did the same after 5.4 ms. The timer
+   bench had not stopped there. A run of the power deck that saved every
+   node showed the last points at the timer's level shift: expired_n fell
+   from 2.28 V to 2.03 V in one step, pulled by 0.25 uA against its 80 fF,
+   into the inverter that drives expired, whose only capacitance was a few
+   fF of gates. Expired closes two loops at once, the keeper of expired_n
+   and the hysteresis device on the reference tap, which has only the
+   rppd's own capacitance. Both nodes now carry an 80 fF MIM, so the two
+   loops switch over about 5 ns, and the same deck ran to its end with
+   1,592 time points.
+
 2. Benches and tools
 ====================
 
@@ -593,3 +608,21 @@ attempts at a row still missed are numbered as attempts.
    they ended. The first-cut comparators were therefore restored with the
    new flip control, and the linearity row stays in the pending list with
    the figure of the run named in the datasheet.
+
+3.8 Simulation budget, attempt 4 (flip control of revision 3)
+   The flip control was rebuilt as revision 3 of the plan asks: one latch
+   for each comparator, the arbiter only for a simultaneous arrival, a
+   blanking timer that trips through a differential pair with a switched
+   reference tap, and no Schmitt trigger (sections 1.20 to 1.23). Its bench
+   took 644 to 682 time points for a flip against 883 to 911 before. With
+   the first-cut comparators restored, the sign-off run of 578317f spent
+   379 core-minutes in its rows, and a flip cost 1,260 to 1,530 time points
+   in the convert, linearity, ratio, over-range and range-change runs,
+   against the plan's 450. The comparators of the first cut, with the
+   comparison node that the review found at the first of its two clusters
+   of time points, are unchanged; revision 3 replaces them (section 3.7),
+   and the points of this tree were not split by stage. Reltol 1e-3, trap in the
+   co-simulation decks and the merged fingers of the extracted core were
+   not tried again on this tree, because the plan makes them worth a try
+   only once the comparison node is gone, and the revision 3 comparators
+   that remove it stopped at slow even at chgtol 1e-16.

@@ -100,6 +100,10 @@ N 3340 650 3380 650 {lab=tap}
 N 3380 390 3380 650 {lab=tap}
 N 3300 680 3260 680 {lab=expired}
 N 3260 410 3260 680 {lab=expired}
+N 2940 -30 2970 -30 {lab=tap}
+N 2970 -30 2970 390 {lab=tap}
+N 2940 30 2990 30 {lab=VSSA}
+N 2990 30 2990 150 {lab=VSSA}
 N 3700 -30 3710 -30 {lab=tail}
 N 3710 -30 3710 330 {lab=tail}
 N 3700 0 3730 0 {lab=VDDA}
@@ -204,6 +208,10 @@ N 6580 650 6620 650 {lab=expired}
 N 6620 410 6620 650 {lab=expired}
 N 6540 680 6500 680 {lab=expired_n}
 N 6500 470 6500 680 {lab=expired_n}
+N 6200 710 6240 710 {lab=VSSA}
+N 6240 150 6240 710 {lab=VSSA}
+N 6200 650 6260 650 {lab=expired}
+N 6260 410 6260 650 {lab=expired}
 N 6940 -30 6950 -30 {lab=VDDA}
 N 6940 0 6950 0 {lab=VDDA}
 N 6950 -30 6950 0 {lab=VDDA}
@@ -329,14 +337,16 @@ N 480 150 1560 150 {lab=VSSA}
 N 1560 150 1920 150 {lab=VSSA}
 N 1920 150 2280 150 {lab=VSSA}
 N 2280 150 2980 150 {lab=VSSA}
-N 2980 150 3360 150 {lab=VSSA}
+N 2980 150 2990 150 {lab=VSSA}
+N 2990 150 3360 150 {lab=VSSA}
 N 3360 150 3720 150 {lab=VSSA}
 N 3720 150 4080 150 {lab=VSSA}
 N 4080 150 4420 150 {lab=VSSA}
 N 4420 150 4800 150 {lab=VSSA}
 N 4800 150 5160 150 {lab=VSSA}
 N 5160 150 5520 150 {lab=VSSA}
-N 5520 150 6600 150 {lab=VSSA}
+N 5520 150 6240 150 {lab=VSSA}
+N 6240 150 6600 150 {lab=VSSA}
 N 6600 150 6960 150 {lab=VSSA}
 N 6960 150 7320 150 {lab=VSSA}
 N 7320 150 8040 150 {lab=VSSA}
@@ -378,10 +388,12 @@ N 6880 370 8060 370 {lab=hold}
 N 8060 370 8420 370 {lab=hold}
 N 8420 370 8780 370 {lab=hold}
 N 8780 370 8790 370 {lab=hold}
-N 2620 390 3000 390 {lab=tap}
+N 2620 390 2970 390 {lab=tap}
+N 2970 390 3000 390 {lab=tap}
 N 3000 390 3380 390 {lab=tap}
 N 3260 410 5800 410 {lab=expired}
-N 5800 410 6610 410 {lab=expired}
+N 5800 410 6260 410 {lab=expired}
+N 6260 410 6610 410 {lab=expired}
 N 6610 410 6620 410 {lab=expired}
 N 6620 410 7220 410 {lab=expired}
 N 7220 410 7240 410 {lab=expired}
@@ -499,6 +511,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
+C {sg13g2_pr/cap_cmim.sym} 2940 0 0 0 {name=CTAP model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3680 0 0 0 {name=MP1
 l=2u
 w=4u
@@ -597,6 +610,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
+C {sg13g2_pr/cap_cmim.sym} 6200 680 0 0 {name=CEX model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 6920 0 0 0 {name=MPB1
 l=0.45u
 w=4u
@@ -722,33 +736,35 @@ T {empties 0.3 pF within the grant} 2200 790 0 0 0.15 0.15 {}
 T {rppd 1.12 mm: reference set by RC with CT} 2540 814 0 0 0.15 0.15 {}
 T {rppd 0.12 mm, 10 % hysteresis step} 2900 838 0 0 0.15 0.15 {}
 T {lowers the reference once expired} 3280 790 0 0 0.15 0.15 {}
-T {W/L 4/2: pair on the ramp} 3640 -144 0 0 0.15 0.15 {}
-T {mirror diode} 3640 838 0 0 0.15 0.15 {}
-T {W/L 4/2: pair on the reference} 4000 -120 0 0 0.15 0.15 {}
-T {mirror output} 4000 814 0 0 0.15 0.15 {}
-T {80 fF: the pair output swings with real capacitance} 4340 838 0 0 0.15 0.15 {}
-T {clears the pair output in the grant} 4720 790 0 0 0.15 0.15 {}
-T {clears the pair output in the grant} 5080 814 0 0 0.15 0.15 {}
-T {0.25 uA load, no crowbar while armed} 5440 -168 0 0 0.15 0.15 {}
-T {threshold near 0.8 V on the pair output} 5440 790 0 0 0.15 0.15 {}
-T {keeper, holds the idle level without bias} 5800 -144 0 0 0.15 0.15 {}
-T {holds expired_n up on the supply ramp} 5800 838 0 0 0.15 0.15 {}
-T {clears expired in the grant} 6160 -120 0 0 0.15 0.15 {}
-T {logic} 6520 -144 0 0 0.15 0.15 {}
-T {logic} 6520 838 0 0 0.15 0.15 {}
-T {series pull-up, lifts blank against CPO} 6880 -120 0 0 0.15 0.15 {}
-T {latch} 6880 814 0 0 0.15 0.15 {}
-T {series pull-up} 7240 -168 0 0 0.15 0.15 {}
-T {sets the latch on expiry} 7240 790 0 0 0.15 0.15 {}
-T {power-on: blank follows the supply ramp} 7580 814 0 0 0.15 0.15 {}
-T {three series P at 4u} 7960 -168 0 0 0.15 0.15 {}
-T {latch} 7960 790 0 0 0.15 0.15 {}
-T {three series P at 4u} 8320 -144 0 0 0.15 0.15 {}
-T {clears the latch on a grant} 8320 838 0 0 0.15 0.15 {}
-T {three series P at 4u} 8680 -120 0 0 0.15 0.15 {}
-T {clears the latch on a grant} 8680 814 0 0 0.15 0.15 {}
-T {drives both arbiter enables} 9040 -168 0 0 0.15 0.15 {}
-T {falls only once blank is up} 9040 790 0 0 0.15 0.15 {}
+T {80 fF: the hysteresis step settles in about 5 ns} 2900 -144 0 0 0.15 0.15 {}
+T {W/L 4/2: pair on the ramp} 3640 -168 0 0 0.15 0.15 {}
+T {mirror diode} 3640 790 0 0 0.15 0.15 {}
+T {W/L 4/2: pair on the reference} 4000 -144 0 0 0.15 0.15 {}
+T {mirror output} 4000 838 0 0 0.15 0.15 {}
+T {80 fF: the pair output swings with real capacitance} 4340 790 0 0 0.15 0.15 {}
+T {clears the pair output in the grant} 4720 814 0 0 0.15 0.15 {}
+T {clears the pair output in the grant} 5080 838 0 0 0.15 0.15 {}
+T {0.25 uA load, no crowbar while armed} 5440 -120 0 0 0.15 0.15 {}
+T {threshold near 0.8 V on the pair output} 5440 814 0 0 0.15 0.15 {}
+T {keeper, holds the idle level without bias} 5800 -168 0 0 0.15 0.15 {}
+T {holds expired_n up on the supply ramp} 5800 790 0 0 0.15 0.15 {}
+T {clears expired in the grant} 6160 -144 0 0 0.15 0.15 {}
+T {logic} 6520 -168 0 0 0.15 0.15 {}
+T {logic} 6520 790 0 0 0.15 0.15 {}
+T {80 fF: expired closes both loops at ns, not ps} 6160 814 0 0 0.15 0.15 {}
+T {series pull-up, lifts blank against CPO} 6880 -168 0 0 0.15 0.15 {}
+T {latch} 6880 790 0 0 0.15 0.15 {}
+T {series pull-up} 7240 -144 0 0 0.15 0.15 {}
+T {sets the latch on expiry} 7240 838 0 0 0.15 0.15 {}
+T {power-on: blank follows the supply ramp} 7580 790 0 0 0.15 0.15 {}
+T {three series P at 4u} 7960 -144 0 0 0.15 0.15 {}
+T {latch} 7960 838 0 0 0.15 0.15 {}
+T {three series P at 4u} 8320 -120 0 0 0.15 0.15 {}
+T {clears the latch on a grant} 8320 814 0 0 0.15 0.15 {}
+T {three series P at 4u} 8680 -168 0 0 0.15 0.15 {}
+T {clears the latch on a grant} 8680 790 0 0 0.15 0.15 {}
+T {drives both arbiter enables} 9040 -144 0 0 0.15 0.15 {}
+T {falls only once blank is up} 9040 838 0 0 0.15 0.15 {}
 T {Bias from IBN} 20 -230 0 0 0.3 0.3 {}
 T {Ramp} 1460 -230 0 0 0.3 0.3 {}
 T {Reference with hysteresis} 2520 -230 0 0 0.3 0.3 {}
