@@ -4,7 +4,8 @@
 
 * The decks that measure picoamperes set gmin to 1e-15 S, and with the
 * start switch of start_state.inc closed around the OTA their operating
-* point does not converge. They hold VOUT and IN instead, and the low
+* point does not converge; nor does that of the model's low-range rate runs
+* in some extracted cores. They hold VOUT and IN instead, and the low
 * range takes the settling jump of the OTA within its first microseconds,
 * long before the slopes are measured. The timer starts part charged in a
 * blanking, as in start_state.inc.

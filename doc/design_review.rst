@@ -267,6 +267,8 @@ rows that cover them stand in signoff/pending.
      - serious
      - The plate never moves. The lead stays on the load node through the
        blanking, and the arbiter ignores the comparators while blanked.
+       Built in commit aeb7a68; the converter's first-cut comparators have
+       no lead, and the far-side rows hold for them.
      - rows ``far_margin_mismatch`` and ``far_load`` (``recovery`` at
        +5 uA and -5 uA, 10 mismatch samples), ``margin50``
    * - T3
@@ -300,8 +302,9 @@ rows that cover them stand in signoff/pending.
        comparison node and at the blanking timer, and a flip costs about
        1,750 points.
      - serious
-     - The timer trips through a differential pair. The comparison node
-       of revision 3 (bounded gain and real capacitance) is in commit
-       aeb7a68, not in the converter.
+     - The timer trips through a differential pair, and its expiry
+       switches with real capacitance (heron-current failures, section
+       1.23). The comparison node of revision 3 (bounded gain and real
+       capacitance) is in commit aeb7a68, not in the converter.
      - ``flip_path`` at reltol 1e-3 (heron-current failures, section 1.16)
        and the simulation-time table, unmet

@@ -254,6 +254,13 @@ where the timer arms with a comparator already high (``time = 8.09553e-06
 ... trouble with node "xfc.xarbiter.up_n"``), as they did with the old
 cells at a plain rearm, so the converter decks keep reltol 1e-4.
 
+In the converter the timer's expiry still stopped two runs of the sign-off
+run of 578317f, the power deck at tt and the dead-zone run at fast and
+70 C, where the level shift closes its keeper and hysteresis loops through
+a node of a few fF (heron-current failures, section 1.23). With 80 fF on
+that node and on the reference tap both runs go through, and the power
+deck took 1,592 time points for its 3.7 us.
+
 The comparators of revision 3 (heron-current failures, section 3.7) met
 their delay, lag and advance budgets but cost more time points, not fewer.
 Their flips needed chgtol 1e-16 to run at all at slow and in the mismatch

@@ -83,6 +83,15 @@ def test_deck_has_header_cells_and_absolute_includes():
     assert all(Path(path).is_absolute() for path in includes)
 
 
+def test_each_rate_point_gets_a_deck_of_its_own():
+    for index in range(len(model_blocks.RATE_POINTS)):
+        replacements = [(model_blocks.RATE_FIRST, f"let k = {index}"),
+                        (model_blocks.RATE_BOUND, f"while k lt {index + 1}")]
+        lines = model_blocks.deck("rates", "/h", [], replacements).splitlines()
+        assert f"let k = {index}" in lines and f"while k lt {index + 1}" in lines
+        assert "while k lt 4" not in lines or index == 3
+
+
 def test_trip_points_replace_the_delay_deck_line():
     line = ".param trip_hi=3.2e-04 trip_lo=-5.2e-04"
     text = model_blocks.deck("delay", "/h", [], [(model_blocks.TRIP_LINE, line)])

@@ -27,6 +27,10 @@ LOG_ERROR = re.compile(r"^\s*error\b|failed!|aborted|timestep too small|no such 
 
 RANGES = ("hi", "lo")
 RATE_POINTS = ("hi_50n", "hi_2u", "lo_5n", "lo_200n")
+# The rates deck loops over its points; each point runs in an ngspice run
+# of its own, so that no operating point starts from the last run's state.
+RATE_FIRST = re.compile(r"^let k = 0$", re.MULTILINE)
+RATE_BOUND = re.compile(r"^while k lt 4$", re.MULTILINE)
 CALIBRATION_CURRENT = 2e-12
 DELAY_WINDOW = (-30e-9, 300e-9)
 
@@ -261,14 +265,16 @@ def measure(header, netlist, folder, vddl):
     # Transistor flip rates
     capacitance_line = (f".param c_hi_run={result['c_hi']:.6e} c_lo_run={result['c_lo']:.6e} "
                         f"c_fix_run={result['c_fix']:.6e}")
-    log, cpu["rates"] = simulate("rates", deck("rates", header, cells, [(CAPACITANCE_LINE, capacitance_line)]),
-                                 folder)
-    names = [f"flips_expected_{index}" for index in range(len(RATE_POINTS))]
-    expected = values(log, names, "rates")
-    result["rates"] = {
-        point: flip_rate(folder / f"rates_{index}", int(expected[f"flips_expected_{index}"]), vddl / 2)
-        for index, point in enumerate(RATE_POINTS)
-    }
+    result["rates"], cpu["rates"] = {}, 0.0
+    for index, point in enumerate(RATE_POINTS):
+        name = f"rates_run_{index}"
+        replacements = [(CAPACITANCE_LINE, capacitance_line), (RATE_FIRST, f"let k = {index}"),
+                        (RATE_BOUND, f"while k lt {index + 1}")]
+        log, seconds = simulate(name, deck("rates", header, cells, replacements), folder)
+        cpu["rates"] += seconds
+        expected = values(log, [f"flips_expected_{index}"], name)
+        result["rates"][point] = flip_rate(folder / f"rates_{index}", int(expected[f"flips_expected_{index}"]),
+                                           vddl / 2)
     return result, cpu
 
 

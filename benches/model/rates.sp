@@ -7,7 +7,7 @@
 .include ../supplies.inc
 .include ../fixture.inc
 .include ../sensor.inc
-.include ../start_state.inc
+.include ../start_state_held.inc
 
 .param iin=2u rng=1 vstart=1.25
 * Replaced by the capacitances that the capacitance deck measured, so that
@@ -50,6 +50,13 @@ let ranges[1] = 1
 let ranges[2] = 0
 let ranges[3] = 0
 let travel = 0.4
+* model_blocks.py runs each point in an ngspice run of its own, with k set
+* to the point and the bound to the next one, because after a run and a
+* reset every later operating point needed ngspice's transient fallback.
+* The runs hold VOUT and IN by initial conditions (start_state_held.inc):
+* with the start switch the low-range operating point of the extracted core
+* with a doubled low unit did not converge at tt even by that fallback, and
+* each run is positioned by its own ramp before it is timed.
 let k = 0
 while k lt 4
   let current = currents[k]
