@@ -165,7 +165,9 @@ The ladder and the bias have no bench of their own and are part of the
 ==========
 
 The figures come from the schematics with estimated wire loads, as netlisted
-at revision 6a988e6 of the leaf schematics. The following table gives each
+at revision 6a988e6 of the leaf schematics, except the flip control's, which
+come from its revision 3 schematics as netlisted at c6b9e91 (the blanking
+timer with real capacitance on its expiry). The following table gives each
 crossing with its bench, its figures, the verdict against the budgets of
 section 2 and the command that made it. Phase margin, gain and GBW are the
 lower of the two ranges.
@@ -206,9 +208,9 @@ lower of the two ranges.
      - ``signoff sim -j 1 signoff/dev_crossed.toml down_shifter --corner ss_3v6_70c --samples 0``
    * - ss_3v6_70c
      - flip_control
-     - blanking 685 ns, trigger to gate drive 1.98 ns, least non-overlap 0.93 ns, every race case one flip, 14 rows met
-     - fail: non-overlap under 1 ns
-     - ``signoff sim -j 1 signoff/dev_crossed2.toml flip_control --corner ss_3v6_70c --samples 0``
+     - blanking 678 ns, trigger to gate drive 1.78 ns, non-overlap 1.68 to 1.78 ns, every race case one flip, 17 rows met
+     - pass
+     - ``signoff sim -j 4 signoff/dev_crossed.toml flip_control --samples 0``, with the ten crossings after ``--corner``
    * - ff_3v0_0c
      - ota_ac
      - slew 6.62 V/us, recovery 302 ns, overshoot 2.7 mV, noise 2.51 uV/sqrt(Hz) at 1 Hz and 33.3 nV/sqrt(Hz) white
@@ -236,9 +238,9 @@ lower of the two ranges.
      - ``signoff sim -j 1 signoff/dev_crossed.toml down_shifter --corner ff_3v0_0c --samples 0``
    * - ff_3v0_0c
      - flip_control
-     - blanking 563 ns, trigger to gate drive 1.59 ns, least non-overlap 0.74 ns, every race case one flip, 14 rows met
-     - fail: non-overlap under 1 ns
-     - ``signoff sim -j 1 signoff/dev_crossed2.toml flip_control --corner ff_3v0_0c --samples 0``
+     - blanking 618 ns, trigger to gate drive 1.42 ns, non-overlap 1.28 to 1.45 ns, every race case one flip, 17 rows met
+     - pass
+     - ``signoff sim -j 4 signoff/dev_crossed.toml flip_control --samples 0``, with the ten crossings after ``--corner``
    * - sf_3v0_0c
      - ota_ac
      - slew 6.62 V/us, recovery 300 ns, overshoot 2.7 mV, noise 2.56 uV/sqrt(Hz) at 1 Hz and 33.3 nV/sqrt(Hz) white
@@ -266,9 +268,9 @@ lower of the two ranges.
      - ``signoff sim -j 1 signoff/dev_crossed.toml down_shifter --corner sf_3v0_0c --samples 0``
    * - sf_3v0_0c
      - flip_control
-     - blanking 582 ns, trigger to gate drive 1.76 ns, least non-overlap 0.80 ns, every race case one flip, 14 rows met
-     - fail: non-overlap under 1 ns
-     - ``signoff sim -j 1 signoff/dev_crossed2.toml flip_control --corner sf_3v0_0c --samples 0``
+     - blanking 637 ns, trigger to gate drive 1.61 ns, non-overlap 1.36 to 1.60 ns, every race case one flip, 17 rows met
+     - pass
+     - ``signoff sim -j 4 signoff/dev_crossed.toml flip_control --samples 0``, with the ten crossings after ``--corner``
    * - sf_3v0_70c
      - ota_ac
      - slew 6.48 V/us, recovery 313 ns, overshoot 2.6 mV, noise 2.96 uV/sqrt(Hz) at 1 Hz and 39.1 nV/sqrt(Hz) white
@@ -296,9 +298,9 @@ lower of the two ranges.
      - ``signoff sim -j 1 signoff/dev_crossed.toml down_shifter --corner sf_3v0_70c --samples 0``
    * - sf_3v0_70c
      - flip_control
-     - blanking 596 ns, trigger to gate drive 2.03 ns, least non-overlap 0.95 ns, every race case one flip, 14 rows met
-     - fail: delay over 2 ns and non-overlap under 1 ns
-     - ``signoff sim -j 1 signoff/dev_crossed2.toml flip_control --corner sf_3v0_70c --samples 0``
+     - blanking 663 ns, trigger to gate drive 1.87 ns, non-overlap 1.62 to 1.94 ns, every race case one flip, 17 rows met
+     - pass
+     - ``signoff sim -j 4 signoff/dev_crossed.toml flip_control --samples 0``, with the ten crossings after ``--corner``
    * - fs_3v0_0c
      - ota_ac
      - slew 6.63 V/us, recovery 296 ns, overshoot 2.5 mV, noise 2.64 uV/sqrt(Hz) at 1 Hz and 33.5 nV/sqrt(Hz) white
@@ -326,9 +328,9 @@ lower of the two ranges.
      - ``signoff sim -j 1 signoff/dev_crossed.toml down_shifter --corner fs_3v0_0c --samples 0``
    * - fs_3v0_0c
      - flip_control
-     - blanking 552 ns, trigger to gate drive 1.75 ns, least non-overlap 0.84 ns, every race case one flip, 14 rows met
-     - fail: non-overlap under 1 ns
-     - ``signoff sim -j 1 signoff/dev_crossed2.toml flip_control --corner fs_3v0_0c --samples 0``
+     - blanking 627 ns, trigger to gate drive 1.58 ns, non-overlap 1.57 to 1.60 ns, every race case one flip, 17 rows met
+     - pass
+     - ``signoff sim -j 4 signoff/dev_crossed.toml flip_control --samples 0``, with the ten crossings after ``--corner``
    * - fs_3v0_70c
      - ota_ac
      - slew 6.49 V/us, recovery 309 ns, overshoot 2.4 mV, noise 3.04 uV/sqrt(Hz) at 1 Hz and 39.4 nV/sqrt(Hz) white
@@ -356,9 +358,9 @@ lower of the two ranges.
      - ``signoff sim -j 1 signoff/dev_crossed.toml down_shifter --corner fs_3v0_70c --samples 0``
    * - fs_3v0_70c
      - flip_control
-     - blanking 566 ns, trigger to gate drive 2.03 ns, least non-overlap 0.59 ns, every race case one flip, 14 rows met
-     - fail: delay over 2 ns and non-overlap under 1 ns
-     - ``signoff sim -j 1 signoff/dev_crossed2.toml flip_control --corner fs_3v0_70c --samples 0``
+     - blanking 653 ns, trigger to gate drive 1.84 ns, non-overlap 1.85 to 1.94 ns, every race case one flip, 17 rows met
+     - pass
+     - ``signoff sim -j 4 signoff/dev_crossed.toml flip_control --samples 0``, with the ten crossings after ``--corner``
    * - ss_bcs
      - ota_ac
      - slew 7.26 V/us, recovery 330 ns, overshoot 5.3 mV, noise 2.70 uV/sqrt(Hz) at 1 Hz and 32.8 nV/sqrt(Hz) white
@@ -386,9 +388,9 @@ lower of the two ranges.
      - ``signoff sim -j 1 signoff/dev_crossed.toml down_shifter --corner ss_bcs --samples 0``
    * - ss_bcs
      - flip_control
-     - blanking 518 ns, trigger to gate drive 1.97 ns, least non-overlap 0.56 ns, every race case one flip, 14 rows met
-     - fail: non-overlap under 1 ns
-     - ``signoff sim -j 1 signoff/dev_crossed2.toml flip_control --corner ss_bcs --samples 0``
+     - blanking 554 ns, trigger to gate drive 1.80 ns, non-overlap 1.70 to 1.79 ns, every race case one flip, 17 rows met
+     - pass
+     - ``signoff sim -j 4 signoff/dev_crossed.toml flip_control --samples 0``, with the ten crossings after ``--corner``
    * - ff_wcs
      - ota_ac
      - slew 6.00 V/us, recovery 207 ns, overshoot 1.6 mV, noise 2.89 uV/sqrt(Hz) at 1 Hz and 39.8 nV/sqrt(Hz) white
@@ -416,9 +418,9 @@ lower of the two ranges.
      - ``signoff sim -j 1 signoff/dev_crossed.toml down_shifter --corner ff_wcs --samples 0``
    * - ff_wcs
      - flip_control
-     - blanking 739 ns, trigger to gate drive 1.60 ns, least non-overlap 0.44 ns, every race case one flip, 14 rows met
-     - fail: non-overlap under 1 ns
-     - ``signoff sim -j 1 signoff/dev_crossed2.toml flip_control --corner ff_wcs --samples 0``
+     - blanking 750 ns, trigger to gate drive 1.43 ns, non-overlap 1.24 to 1.46 ns, every race case one flip, 17 rows met
+     - pass
+     - ``signoff sim -j 4 signoff/dev_crossed.toml flip_control --samples 0``, with the ten crossings after ``--corner``
    * - tt_res_wcs_cap_bcs
      - ota_ac
      - slew 7.35 V/us, recovery 341 ns, overshoot 3.5 mV, noise 2.76 uV/sqrt(Hz) at 1 Hz and 36.7 nV/sqrt(Hz) white
@@ -446,9 +448,9 @@ lower of the two ranges.
      - ``signoff sim -j 1 signoff/dev_crossed.toml down_shifter --corner tt_res_wcs_cap_bcs --samples 0``
    * - tt_res_wcs_cap_bcs
      - flip_control
-     - blanking 565 ns, trigger to gate drive 1.71 ns, least non-overlap 0.48 ns, every race case one flip, 14 rows met
-     - fail: non-overlap under 1 ns
-     - ``signoff sim -j 1 signoff/dev_crossed2.toml flip_control --corner tt_res_wcs_cap_bcs --samples 0``
+     - blanking 623 ns, trigger to gate drive 1.54 ns, non-overlap 1.40 to 1.55 ns, every race case one flip, 17 rows met
+     - pass
+     - ``signoff sim -j 4 signoff/dev_crossed.toml flip_control --samples 0``, with the ten crossings after ``--corner``
    * - tt_res_bcs_cap_wcs
      - ota_ac
      - slew 5.94 V/us, recovery 190 ns, overshoot 2.0 mV, noise 2.76 uV/sqrt(Hz) at 1 Hz and 34.6 nV/sqrt(Hz) white
@@ -476,9 +478,9 @@ lower of the two ranges.
      - ``signoff sim -j 1 signoff/dev_crossed.toml down_shifter --corner tt_res_bcs_cap_wcs --samples 0``
    * - tt_res_bcs_cap_wcs
      - flip_control
-     - blanking 679 ns, trigger to gate drive 1.72 ns, least non-overlap 0.48 ns, every race case one flip, 14 rows met
-     - fail: non-overlap under 1 ns
-     - ``signoff sim -j 1 signoff/dev_crossed2.toml flip_control --corner tt_res_bcs_cap_wcs --samples 0``
+     - blanking 660 ns, trigger to gate drive 1.56 ns, non-overlap 1.39 to 1.55 ns, every race case one flip, 17 rows met
+     - pass
+     - ``signoff sim -j 4 signoff/dev_crossed.toml flip_control --samples 0``, with the ten crossings after ``--corner``
 
 The flip control was also run inside the converter with the ``recovery``
 bench, one high-range flip at +50 nA, -50 nA, +5 uA and -5 uA, on the
@@ -574,24 +576,23 @@ flip.
 ===========
 
 No block stops working at a crossing. The comparator delay misses its budget
-at every crossing, as it does at the locked corners. The flip control's
-least non-overlap misses its 1 ns budget at every crossing, and its
-trigger-to-gate delay exceeds 2 ns by 0.03 ns at two. Every other figure is
+at every crossing, as it does at the locked corners. Every other figure is
 within its budget.
 
 - The comparator delay is 23.3 to 24.5 ns (upper) and 33.4 to 36.5 ns
   (lower) against 5 ns. This is the shortfall that keeps the linearity row
   unmet. The trip points stay within 0.5 mV of the ladder and the release
   within 14.6 ns.
-- The flip control from cells counts exactly one flip in each race case
-  (0, 50 and 200 ps of skew, both orders) at every crossing. Its blanking
-  runs from 518 ns to 739 ns, its trigger-to-gate delay from 1.59 ns to
-  2.03 ns, and its least non-overlap from 0.44 ns to 0.95 ns, under the
-  plan's 1 to 2 ns. The break still comes before the make, because each
-  quad's drive waits for the other quad's gate lines. These runs used
-  ``signoff/dev_crossed2.toml``, the present configuration with the same
-  crossed corners appended. An earlier flat flip control stopped its
-  bench with a time step too small at every corner.
+- The flip control of revision 3 counts exactly one flip in each race case
+  (0, 50 and 200 ps of skew, both orders) at every crossing, and meets
+  every row of its bench. Its blanking runs from 554 ns (ss_bcs) to
+  750 ns (ff_wcs), its trigger-to-gate delay from 1.42 ns to 1.87 ns, and
+  its non-overlap from 1.24 ns to 1.94 ns, within the plan's 1 to 2 ns.
+  These runs used ``signoff/dev_crossed.toml``, the configuration of
+  c6b9e91 with the crossed corners appended. The flip control of the
+  first cut, from cells, had a least non-overlap of 0.44 ns to 0.95 ns at
+  the same crossings, and an earlier flat flip control stopped its bench
+  with a time step too small at every corner.
 - The far-side margin stays between 29.9 and 33.7 mV and the recovery
   within 568 ns. VB is kicked by up to +31.8 mV after an up flip and
   -59.8 mV after a down flip. When the blanking ends, both tap differences

@@ -318,7 +318,11 @@ analysis and its devices are silent in transient.
 The negative transfer, the linearity runs with every current turned round
 from -50 nA to -5 uA, is recorded at every corner by ``make negative`` in
 heron-current negative transfer. Every sign-off run holds the -5 uA point
-of the linearity bench to the gain fitted to the positive points.
+of the linearity bench to the gain fitted to the positive points. In the
+run of make negative at c6b9e91 the negative points deviate by up to
+2.76% at tt, 2.65% slow and 2.97% fast from their own gain, more than the
+positive points, because a negative input flips only through the lower
+comparator, whose lag is the longer of the two.
 
 Rows not yet met and parts not yet built are listed in signoff/pending with
 their reasons. The design failures met so far are in the failure notes of the

@@ -499,6 +499,19 @@ attempts at a row still missed are numbered as attempts.
    each packet into the sources and chattered the comparators, so the deck
    loads the switch with the extracted gate lines alone.
 
+2.38 Operating point of the model's rate runs
+   In the CI run of c6b9e91 the fault with a doubled low unit failed to
+   move the dynamic-range row, because the model's rate deck stopped at
+   tt (``Error: Transient op failed, timestep too small``), so the row
+   gave no value. The deck ran its four points in one ngspice run with a
+   reset between them, and every operating point after the first needed
+   ngspice's transient fallback, also without the fault. Run alone, the
+   2 uA point converged by gmin stepping, but the two low-range points of
+   the faulty core still failed, with the start switch closed around the
+   OTA. Each point now runs in an ngspice run of its own and holds VOUT and
+   IN by initial conditions, as the picoampere decks do; every point of
+   both cores then converged by gmin stepping in a 10 ns run at tt.
+
 3. Rows and budgets still missed
 ================================
 

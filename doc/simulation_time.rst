@@ -19,7 +19,7 @@ prices a flip at 250 time steps.
 ===========
 
 The following table gives each bench's runs, flips, time points (accepted
-and rejected) and time, from the CI run on a clean clone of b9c60a2 on
+and rejected) and time, from the CI run on a clean clone of 13ad0a2 on
 8 cores, as ``tools/simtime.py`` printed it at the end of ``.ci/run``. A
 run's time is the span from its deck's write to its log's last write, which
 for a one-thread run on a loaded machine is an upper bound of its CPU time.
@@ -41,43 +41,67 @@ transient, or print no rusage) or count no flips.
      - -
      - -
      - -
-     - 3.0
+     - 7.3
    * - ``convert``
      - 6
      - 196
-     - 344,606
-     - 1,758
-     - 127.2
+     - 308,789
+     - 1,575
+     - 105.7
    * - ``deadzone``
      - 3
      - 6
-     - 21,241
-     - 3,540
-     - 14.9
+     - 21,693
+     - 3,616
+     - 26.0
    * - ``flip_control``
      - 3
      - -
      - -
      - -
-     - 9.5
+     - 15.0
+   * - ``flip_path``
+     - 3
+     - -
+     - -
+     - -
+     - 9.3
+   * - ``flow``
+     - 1
+     - -
+     - -
+     - -
+     - 8.8
    * - ``leakage``
      - 6
      - -
      - -
      - -
-     - 9.1
+     - 15.2
    * - ``linearity``
      - 3
-     - 63
-     - 108,161
-     - 1,717
-     - 40.4
+     - 72
+     - 110,498
+     - 1,535
+     - 38.5
+   * - ``logic``
+     - 1
+     - -
+     - -
+     - -
+     - 0.0
    * - ``margin50``
      - 10
      - 20
      - -
      - -
-     - 11.8
+     - 19.3
+   * - ``model``
+     - 3
+     - -
+     - -
+     - -
+     - 42.9
    * - ``noise``
      - 2
      - -
@@ -95,76 +119,93 @@ transient, or print no rusage) or count no flips.
      - -
      - -
      - -
-     - 0.3
+     - 0.8
    * - ``overrange``
      - 2
-     - 58
-     - 87,895
-     - 1,515
-     - 32.5
+     - 57
+     - 76,119
+     - 1,335
+     - 34.1
    * - ``power``
      - 1
      - -
-     - 3,043
+     - 2,943
      - -
-     - 7.5
+     - 7.4
    * - ``range_change``
      - 1
-     - 12
-     - 22,185
-     - 1,849
-     - 8.3
+     - 13
+     - 20,701
+     - 1,592
+     - 11.0
    * - ``ratio``
      - 13
-     - 85
-     - 124,237
-     - 1,462
-     - 48.6
+     - 77
+     - 108,041
+     - 1,403
+     - 39.3
    * - ``recovery``
+     - 13
+     - -
+     - -
+     - -
+     - 40.3
+   * - ``reset``
+     - 1
+     - -
+     - -
+     - -
+     - 0.0
+   * - ``reversal``
      - 3
      - -
+     - 11,705
      - -
-     - -
-     - 10.0
+     - 5.8
    * - ``stability``
      - 6
      - -
      - -
      - -
-     - 0.5
+     - 0.4
    * - ``startup``
      - 3
-     - 143
+     - 142
      - -
      - -
-     - 79.2
+     - 84.4
    * - Total
      -
      -
      -
      -
-     - 403.2
+     - 512.1
 
-The whole of ``.ci/run`` took 66 minutes on 8 cores. The faults, which the
-table leaves out, added about 10 core-minutes (three ratio runs of about 3
-minutes each), and the drawn core's configuration less than one. The total
-is 403 core-minutes against the budget of 150, so on a 2-core machine the
-run would take over three hours. The converter benches take 90% of it, and
-their flips cost 1,460 to 1,850 time points each against the 250 of the
-plan. The comparator bench fell from 13.6 to 3.0 core-minutes with its
-longer maximum step. With the merged core and trapezoidal integration of
-section 3, the benches that finished in the sign-off run of 7caef20 spent
-204 core-minutes, but converter runs stopped at the slow corner, and both
-changes were reverted. The budget stays open after three attempts
-(heron-current failures, sections 3.4 to 3.6).
+The rows of the sign-off took 76 minutes of ``.ci/run`` on 8 cores, and the
+table came to 512 core-minutes against the budget of 150, so on a 2-core machine
+the run would take over four hours. The converter benches (convert,
+start-up, linearity, ratio, over-range, range change, dead zone and
+recovery) take about 380 of them, and the flips of the convert,
+linearity, ratio, over-range and range-change runs cost 1,340 to 1,590
+time points each against the plan's 450. The six convert runs took 15 to
+23 minutes each, the start-up runs 26 to 31, the linearity runs 12 to 13
+and the model bench 14 to 15 a corner. The same tree, less the timer's
+two capacitors and the split of the model's rate runs, came to 379
+core-minutes in the sign-off run of 578317f on the same machine, with
+290,962 time points in the convert runs against 308,789 here. The spans
+are wall times of one-thread runs, and the rest of the difference was not
+split between the circuit and the machine's load. The faults, which the
+table leaves out, run after the rows, and their time is not recorded here. The budget stays
+open after four attempts (heron-current failures, sections 3.4 to 3.6 and
+3.8).
 
-The CI run of 292c6b1 added the model bench, the logic bench, the reset
-test and the flow. It took 85 minutes on 8 cores, and the table that
-``.ci/run`` printed came to 451 core-minutes. The model bench took 47 of
-them, about 15 for each corner, almost all in its block simulations and
-its ten transistor flips a corner (Icarus takes under a minute). The flow
-took 5, and the two Icarus benches took seconds. The faults took 16
-minutes of the run.
+Earlier runs: the CI run of b9c60a2 came to 403 core-minutes in 66
+minutes, with flips of 1,460 to 1,850 time points. With the merged core
+and trapezoidal integration of section 3, the benches that finished in the
+sign-off run of 7caef20 spent 204 core-minutes, but converter runs stopped
+at the slow corner, and both changes were reverted. The CI run of 292c6b1
+added the model bench, the logic bench, the reset test and the flow, and
+came to 451 core-minutes in 85 minutes.
 
 3. Where a flip's time goes
 ===========================

@@ -143,7 +143,7 @@ The rows of the project's own follow.
 ![Flip-rate deviation from the least-squares gain at each corner](doc/linearity.png)
 
 The plot shows the deviation of each linearity point from the gain fitted
-through zero in the CI run of 61fe51e (`make plots` after a sign-off run). The compression at full
+through zero in the CI run of 13ad0a2 (`make plots` after a sign-off run). The compression at full
 scale comes from the 24 ns and 35 ns comparator delays.
 
 ![Layout of heron_core](doc/heron_core_layout.png)
@@ -157,16 +157,17 @@ of wiring (8.6 fF and 10.3 fF extracted).
 ## Simulation time
 
 A sign-off run is budgeted at 150 core-minutes of ngspice. The CI run of
-292c6b1 took 451 core-minutes and 85 minutes on 8 cores, because a flip
-still costs about 1,750 time points against the plan's 250, and the model
-bench adds 47 core-minutes of block simulations. On a 2-core machine it
-would not finish within CI's two hours. With the extracted core's parallel
-fingers merged and trapezoidal integration, the benches that finished in
-one sign-off run spent 204 core-minutes, but converter runs stopped at the
-slow corner, so both were reverted. The table of runs, flips, time points
-and minutes for each bench, and what was done and tried to make a flip
-cheaper, are in heron-current simulation time, sections 2 and 3. `.ci/run`
-prints the same table at its end.
+13ad0a2 spent 76 minutes on 8 cores in its rows alone, which came to 512
+core-minutes, because a flip in the converter benches still costs 1,340
+to 1,590 time points against the plan's 450. On a 2-core machine it would
+not finish within CI's two hours. The flip control of revision 3 took a
+flip in its own bench from about 900 to about 670 points, but the
+comparators of revision 3, which would remove the rest, cost more points
+and stopped at the slow corner, so the converter keeps the first cut. The
+table of runs, flips, time points and minutes for each bench, and what was
+done and tried to make a flip cheaper, are in heron-current simulation
+time, sections 2 to 4. `.ci/run` prints the same table at its end, and
+signoff/pending lists every run of more than 10 minutes.
 
 ## Set-up
 
