@@ -66,7 +66,7 @@ while k lt 4
   let t_trigger = -1
   let t_armed = -1
   * The far comparator's first-stage differential, positive away from its
-  * trip, lead current included
+  * trip
   if current > 0
     meas tran t_trigger when v(xdut.cph)=1.65 rise=1
     let far = v(xdut.vrm) - v(xdut.vb)

@@ -17,12 +17,15 @@ reversal -- full-scale input reversed inside one blanking, high range
 .options rshunt=1e12
 
 * --------------------------------------------------------------------------
-*  Up flip at +5 uA, then -5 uA from 50 ns after it
+*  Up flip at +5 uA, then -5 uA just after it
 * --------------------------------------------------------------------------
 * The run is positioned 0.1 V below VR+ by 5 uA, so the up flip comes
 * about 0.1 V x 10.5 pF / 5 uA after the positioning. The down flip that
 * follows waits for the blanking, and the next down flip is an ordinary one
-* at the same slope.
+* at the same slope. The reversal is set 50 ns after the up flip's
+* estimate, which leaves out the comparator's lag and the landing, so it
+* comes a few ns after the up flip's count pulse; the deck prints how many
+* as reversal_after_up_ns.
 .save vout in xdut.vrp xdut.vrm flip_up flip_dn xdut.sh0 xdut.sh0b xdut.sh1 xdut.sh1b vdda
 .control
 let feedback = 10.5p * mim_value

@@ -293,11 +293,14 @@ right again.
 A reversal of the input inside one blanking is not lossless at any level.
 After an up flip the output lands about 48 mV inside the lower edge, and if
 the input has turned to -5 uA, VOUT - V(IN) passes the lower threshold
-within about 100 ns. The down flip then waits for the end of the blanking
+within about 200 ns (170 ns after the up flip's count pulse at tt, in a
+rerun of the reversal deck of the CI run of 13ad0a2 that saved its
+waveforms), while IN settles from the flip. The down flip then waits for the end of the blanking
 and moves about 1.5 packets for one count, so about half a count is lost.
 Any reversal larger than about 0.8 uA within one blanking loses part of a
 count. The row reversal_loss of section 4 measures the loss for +5 uA
-turned to -5 uA about 50 ns after an up flip, from VOUT - V(IN) where the
+turned to -5 uA 3 to 7 ns after the count pulse of an up flip (CI run of
+13ad0a2), from VOUT - V(IN) where the
 switch breaks.
 
 9. Verification

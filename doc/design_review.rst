@@ -232,7 +232,7 @@ run that now covers it.
 =================================================
 
 Revision 3 of the plan takes the fixed loop delay out of the comparators
-and the flip path and puts a lead input on each comparator. It was reviewed
+and the flip path and puts an advance input on each comparator. It was reviewed
 by reading and by hand calculation against the measured delays of the
 first cut, and the table gives each finding with the run that now covers
 it. M1 is the finding of the review of the landing that the revision
@@ -253,22 +253,22 @@ rows that cover them stand in signoff/pending.
      - Fix
      - Covered by
    * - T1
-     - A lead capacitor on the first-stage load node adds its own
+     - An advance capacitor on the first-stage load node adds its own
        capacitance there and cancels its advance, a net lag at slow.
      - serious
-     - The lead MIM drives the source of a common-gate device whose drain
+     - The advance MIM drives the source of a common-gate device whose drain
        feeds the load node, with an advance of 3 to 7 ns. Built in commit
        aeb7a68, not in the converter.
      - rows ``residual_lag_hi`` and ``residual_lag_lo`` (``flip_path``,
        every corner), unmet
    * - T2
-     - Moving the lead plate at the end of the blanking pulls the load node
+     - Moving the advance plate at the end of the blanking pulls the load node
        and fires the far comparator at every blanking end.
      - serious
-     - The plate never moves. The lead stays on the load node through the
+     - The plate never moves. The advance input stays on the load node through the
        blanking, and the arbiter ignores the comparators while blanked.
        Built in commit aeb7a68; the converter's first-cut comparators have
-       no lead, and the far-side rows hold for them.
+       no advance input, and the far-side rows hold for them.
      - rows ``far_margin_mismatch`` and ``far_load`` (``recovery`` at
        +5 uA and -5 uA, 10 mismatch samples), ``margin50``
    * - T3

@@ -154,8 +154,8 @@ attempts at a row still missed are numbered as attempts.
    with a cross-coupled pair at 0.5 to 0.8 of the diode, which does not
    latch.
 
-1.18 Lead node of the revision 3 lower comparator
-   With the common-gate PMOS of the lead on its own source as bulk, its
+1.18 Advance node of the revision 3 lower comparator
+   With the common-gate PMOS of the advance input on its own source as bulk, its
    source fell to 0 V after the 1 V slew of a flip, and at 0.3 uA it took
    600 ns to recover, so the next crossing came early by up to 13 ns. The
    bulk went to VDDA and the branch to 0.5 uA, which recovers in about
@@ -492,7 +492,7 @@ attempts at a row still missed are numbered as attempts.
 
 2.37 Stage deck approach of the thresholds
    The first form of ``flip_path`` lifted VOUT by 0.49 V in 20 ns to 10 mV
-   inside a threshold. The lead inputs of the revision 3 comparators
+   inside a threshold. The advance inputs of the revision 3 comparators
    saturated and tripped both comparators up to 184 ns before the crossing.
    VOUT now reaches the start of each ramp at 2 V/us, 40 mV inside the
    threshold, and waits 300 ns. A bank on the forced output also dumped
@@ -587,19 +587,19 @@ attempts at a row still missed are numbered as attempts.
    evaluated, so it could not show whether the models return a NaN there.
 
 
-3.7 Linearity, attempt 4 (revision 3 comparators with lead inputs)
+3.7 Linearity, attempt 4 (revision 3 comparators with advance inputs)
    Both comparators were redesigned as the plan's revision 3 asks, in
    commit aeb7a68: differential-difference pairs of about 100 um2 (upper)
-   and 39 um2 (lower) into 64 kOhm and 40 kOhm rppd loads, a lead input of
+   and 39 um2 (lower) into 64 kOhm and 40 kOhm rppd loads, an advance input of
    0.30 pF and 0.27 pF from VOUT into a common-gate device on one load, two
    gain stages, a diode-clamped stage, and a comparison node held by a
    300 kOhm rhigh feedback across its first inverter (section 1.16). The
    common-gate devices run at 0.5 to 0.7 uA, 0.2 to 0.3 of gm1 against the
-   plan's four times, so that the lead saturates at four to five times the
+   plan's four times, so that the advance saturates at four to five times the
    full-scale slope and pushes the far comparator by at most 10 to 14 mV
    during the slew after a flip. The comparator bench gave delays from the
    crossing of 4.3, 4.8 and 4.4 ns (upper) and 2.4, 4.7 and -1.9 ns
-   (lower), lags without the lead of 9.7 to 10.5 ns and 3.1 to 9.9 ns, and
+   (lower), lags without the advance input of 9.7 to 10.5 ns and 3.1 to 9.9 ns, and
    advances of 5.2 to 5.6 ns and 5.0 to 5.1 ns (tt, slow and fast), at
    35 uA and 40 uA of supply at tt. The flip-path deck gave residual lags
    of 5.3 ns and 6.3 ns at tt.

@@ -120,7 +120,7 @@ module heron_model (
         return up ? delay_hi_table[table_points-1] : delay_lo_table[table_points-1];
     endfunction
 
-    // A lead input can bring the switch edge before the crossing, so a
+    // A phase-advance input on a comparator can bring the switch edge before the crossing, so a
     // negative loop delay moves the wake-up ahead of the crossing and a
     // positive one is waited out after it.
     function automatic real early(input real slope, input bit up);

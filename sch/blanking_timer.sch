@@ -749,16 +749,16 @@ T {threshold near 0.8 V on the pair output} 5440 814 0 0 0.15 0.15 {}
 T {keeper, holds the idle level without bias} 5800 -168 0 0 0.15 0.15 {}
 T {holds expired_n up on the supply ramp} 5800 790 0 0 0.15 0.15 {}
 T {clears expired in the grant} 6160 -144 0 0 0.15 0.15 {}
-T {logic} 6520 -168 0 0 0.15 0.15 {}
-T {logic} 6520 790 0 0 0.15 0.15 {}
+T {lifts expired and its 80 fF in about 2 ns} 6520 -168 0 0 0.15 0.15 {}
+T {expired falls in the grant, off the flip path} 6520 790 0 0 0.15 0.15 {}
 T {80 fF: expired closes both loops at ns, not ps} 6160 814 0 0 0.15 0.15 {}
 T {series pull-up, lifts blank against CPO} 6880 -168 0 0 0.15 0.15 {}
-T {latch} 6880 790 0 0 0.15 0.15 {}
+T {empties blank and CPO in about 2 ns} 6880 790 0 0 0.15 0.15 {}
 T {series pull-up} 7240 -144 0 0 0.15 0.15 {}
 T {sets the latch on expiry} 7240 838 0 0 0.15 0.15 {}
 T {power-on: blank follows the supply ramp} 7580 790 0 0 0.15 0.15 {}
 T {three series P at 4u} 7960 -144 0 0 0.15 0.15 {}
-T {latch} 7960 838 0 0 0.15 0.15 {}
+T {hold carries only gates} 7960 838 0 0 0.15 0.15 {}
 T {three series P at 4u} 8320 -120 0 0 0.15 0.15 {}
 T {clears the latch on a grant} 8320 814 0 0 0.15 0.15 {}
 T {three series P at 4u} 8680 -168 0 0 0.15 0.15 {}

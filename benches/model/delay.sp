@@ -6,7 +6,7 @@
 * The trip points come from the trip deck of the same corner, relative to
 * the ladder taps, and the script that runs both replaces this line.
 .param trip_hi=0 trip_lo=0
-.param slope=5e5 lead=300n
+.param slope=5e5 approach=300n
 
 * ==========================================================================
 *  Supplies, references and bias
@@ -31,7 +31,7 @@ xbias    vdda 0 ibias ib_ota ib_ch ib_cl ib_fc               bias
 * crossing for 200 ns and 0.5 mV, then returns to the centre before the
 * blanking ends, because a comparator still high would flip again.
 .param cross_hi={0.5+trip_hi} cross_lo={0.5+trip_lo}
-.param gap_hi={max(5m, slope*lead)} gap_lo={max(5m, slope*lead)}
+.param gap_hi={max(5m, slope*approach)} gap_lo={max(5m, slope*approach)}
 .param past={0.5m + slope*200n}
 .param rise_start=0.5u
 .param rise_end={rise_start + (gap_hi+past)/slope}
@@ -118,8 +118,8 @@ while k lt 4
   if longest lt 2n
     let longest = 2n
   end
-  let lead = 300n
-  let gap = rate * lead
+  let approach = 300n
+  let gap = rate * approach
   if gap lt 5m
     let gap = 5m
   end
