@@ -103,6 +103,10 @@ The specification's rows are the following.
 
 .. results:: specification
 
+The linearity row is measured on positive inputs. From -50 nA to -5 uA
+the deviation reaches 2.76% at tt, 2.65% slow and 2.97% fast
+(heron-current negative transfer).
+
 The rows of the project's own are the following.
 
 .. results:: own
@@ -181,7 +185,8 @@ transistors, at each corner.
 .. figure:: linearity.png
 
    Deviation of each linearity point from the gain fitted through zero, at
-   tt, slow and fast, extracted core (make plots after a sign-off run).
+   tt, slow and fast, positive inputs, extracted core (make plots after a
+   sign-off run).
 
 7. Blocks
 =========
@@ -320,12 +325,11 @@ analysis and its devices are silent in transient.
 
 The negative transfer, the linearity runs with every current turned round
 from -50 nA to -5 uA, is recorded at every corner by ``make negative`` in
-heron-current negative transfer. Every sign-off run holds the -5 uA point
-of the linearity bench to the gain fitted to the positive points. In the
-run of make negative at c6b9e91 the negative points deviate by up to
-2.76% at tt, 2.65% slow and 2.97% fast from their own gain, more than the
-positive points, because a negative input flips only through the lower
-comparator, whose lag is the longer of the two.
+heron-current negative transfer, and its largest deviations are given in
+section 4. Every sign-off run holds the -5 uA point of the linearity
+bench to the gain fitted to the positive points. The negative points
+deviate more than the positive points, because a negative input flips
+only through the lower comparator, whose lag is the longer of the two.
 
 Rows not yet met and parts not yet built are listed in signoff/pending with
 their reasons. The design failures met so far are in the failure notes of the

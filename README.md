@@ -140,10 +140,14 @@ The rows of the project's own follow.
 
 <!-- end of results -->
 
+The linearity row is measured on positive inputs. From -50 nA to -5 uA
+the deviation reaches 2.76% at tt, 2.65% slow and 2.97% fast
+(heron-current negative transfer).
+
 ![Flip-rate deviation from the least-squares gain at each corner](doc/linearity.png)
 
-The plot shows the deviation of each linearity point from the gain fitted
-through zero in the CI run of 13ad0a2 (`make plots` after a sign-off run). The compression at full
+The plot shows the deviation of each linearity point, positive inputs,
+from the gain fitted through zero in the CI run of 13ad0a2 (`make plots` after a sign-off run). The compression at full
 scale comes from the 24 ns and 35 ns comparator delays.
 
 ![Layout of heron_core](doc/heron_core_layout.png)
