@@ -155,7 +155,7 @@ the deviation reaches 2.76% at tt, 2.65% slow and 2.97% fast
 ![Flip-rate deviation from the least-squares gain at each corner](doc/linearity.png)
 
 The plot shows the deviation of each linearity point, positive inputs,
-from the gain fitted through zero in the CI run of 13ad0a2 (`make plots` after a sign-off run). The compression at full
+from the gain fitted through zero in the CI run of ef6799b (`make plots` after a sign-off run). The compression at full
 scale comes from the 24 ns and 35 ns comparator delays.
 
 ![Layout of heron_core](doc/heron_core_layout.png)
